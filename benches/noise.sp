@@ -1,0 +1,32 @@
+Thorn-wren noise figure, high gain
+*-------------------------------------------------------------------------------
+* noise.sp  noise figure at 2.45 GHz, high gain
+*-------------------------------------------------------------------------------
+* The source halves are noiseless, so all of inoise is the amplifier's and the
+* noise figure refers to a 290 K source at any circuit temperature.
+.include cells/tw_core.sp
+.include cells/tw_lna.sp
+.include benches/mixer_load.sp
+
+* supply and reference
+Vdd   vdd 0 {vdd}
+Iref  vdd iref 50u
+
+* floating 100 ohm source
+Vemf  ep en dc 0 ac 1
+Rsp   ep inp 50 noisy=0
+Rsn   en inn 50 noisy=0
+
+* mode pin high
+Vhg   hgsrc 0 {vdd}
+Rhg   hgsrc hg 1k
+
+Xdut  inp inn outp outn hg iref vdd 0 tw_lna
+Xload outp outn 0 mixer_load
+
+.control
+noise v(outp,outn) vemf lin 21 2.35G 2.55G
+setplot noise1
+write noise.raw inoise_spectrum onoise_spectrum
+.endc
+.end

@@ -1,0 +1,43 @@
+Thorn-wren input compression, low gain
+*-------------------------------------------------------------------------------
+* p1db.sp  2.45 GHz amplitude staircase, -30 to +2 dBm in 1 dB steps
+*-------------------------------------------------------------------------------
+* Each step holds 48 periods (19.59 ns) so the gate bias, filtered by Rb and
+* Cc over about 12 ns, can follow the rectified signal.
+.include cells/tw_core.sp
+.include cells/tw_lna.sp
+.include benches/mixer_load.sp
+
+.param f0 = 2.45e9
+.param tstep = {48/f0}
+.param pstart = -30
+* EMF of 0 dBm available from 100 ohm
+.param emf0 = 0.894427
+
+* supply and reference
+Vdd   vdd 0 {vdd}
+Iref  vdd iref 50u
+
+* floating 100 ohm source, stepped amplitude
+Bemf  ep en v = emf0 * pow(10, (pstart + floor(time / tstep)) / 20) * sin(2 * pi * f0 * time)
+Rsp   ep inp 50 noisy=0
+Rsn   en inn 50 noisy=0
+
+* mode pin low through 1 kohm
+Vhg   hgsrc 0 0
+Rhg   hgsrc hg 1k
+
+Xdut  inp inn outp outn hg iref vdd 0 tw_lna
+Xload outp outn 0 mixer_load
+
+.options method=gear reltol=1e-4
+.control
+save v(ep) v(en) v(inp) v(inn) v(outp) v(outn) @n.xdut.xcore.xpair.xm1.nsg13_lv_nmos[ids]
+tran 12p 646.5n 0 12p
+let emf = v(ep) - v(en)
+let vin = v(inp) - v(inn)
+let vout = v(outp) - v(outn)
+let id1 = @n.xdut.xcore.xpair.xm1.nsg13_lv_nmos[ids]
+write p1db.raw emf vin vout id1
+.endc
+.end

@@ -1,0 +1,35 @@
+Thorn-wren bias start-up from a supply ramp
+*-------------------------------------------------------------------------------
+* startup.sp  vdd ramped from 0 V, reference current limited to vdd
+*-------------------------------------------------------------------------------
+* Every node starts at 0 V (uic). The reference is 50 uA that collapses as iref
+* nears vdd, as a real mirror output would, so it cannot lift iref above the
+* supply to kick the bias loop out of a dead state.
+.include cells/tw_core.sp
+.include cells/tw_lna.sp
+.include benches/mixer_load.sp
+
+* supply ramp, 0 to vdd in 2 us
+Vdd   vdd 0 pwl(0 0 2u {vdd})
+
+* reference with 50 mV of compliance below vdd
+Biref vdd iref i = 50u * tanh(max(v(vdd) - v(iref), 0) / 50m)
+
+* floating 100 ohm source, idle
+Rsrc  inp inn 100 noisy=0
+
+* mode pin tied high through 1 kohm
+Rhg   vdd hg 1k
+
+Xdut  inp inn outp outn hg iref vdd 0 tw_lna
+Xload outp outn 0 mixer_load
+
+.options method=gear reltol=1e-4
+.control
+save v(vdd) @n.xdut.xcore.xpair.xm1.nsg13_lv_nmos[ids]
+tran 1n 3u 0 2n uic
+let vdd_v = v(vdd)
+let id1 = @n.xdut.xcore.xpair.xm1.nsg13_lv_nmos[ids]
+write startup.raw vdd_v id1
+.endc
+.end

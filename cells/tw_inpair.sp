@@ -1,0 +1,26 @@
+*-------------------------------------------------------------------------------
+* tw_inpair.sp  capacitor cross-coupled common-gate input pair
+*-------------------------------------------------------------------------------
+
+.subckt tw_inpair sp sn gp gn dp dn vss
+
+* input pair
+* ID1 1.5 mA in 60 um is 25 uA/um: gm/ID 9.3, gm 14 mS, fT 30 GHz (nmos tt, L 0.13 um)
+XM1 dp gp sp vss sg13_lv_nmos w=45u l=0.13u ng=30
+XM2 dn gn sn vss sg13_lv_nmos w=45u l=0.13u ng=30
+
+* cross-coupling, top plate on the gate
+* Cgs is about 52 fF, so 1.2 pF is 23 Cgs and A comes to about 0.9
+XC1 gn sp cap_cmim w=28u l=28u
+XC2 gp sn cap_cmim w=28u l=28u
+
+* wire loads before layout
+* 10 fF on each node, plus 15 fF of bottom plate on each source
+Cws_p sp vss 25f
+Cws_n sn vss 25f
+Cwg_p gp vss 10f
+Cwg_n gn vss 10f
+Cwd_p dp vss 5f
+Cwd_n dn vss 5f
+
+.ends tw_inpair
