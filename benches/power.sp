@@ -26,7 +26,6 @@ save time v(vdd) i(vdd) @n.xdut.xcore.xpair.xm1.nsg13_lv_nmos[ids]
 tran 50p 100n
 let ivdd = -i(vdd)
 let id1 = @n.xdut.xcore.xpair.xm1.nsg13_lv_nmos[ids]
-let vdd_v = v(vdd)
-write power.raw time vdd_v ivdd id1
+write power.raw v(vdd) ivdd id1
 .endc
 .end

@@ -28,8 +28,7 @@ Xload outp outn 0 mixer_load
 .control
 save v(vdd) @n.xdut.xcore.xpair.xm1.nsg13_lv_nmos[ids]
 tran 1n 3u 0 2n uic
-let vdd_v = v(vdd)
 let id1 = @n.xdut.xcore.xpair.xm1.nsg13_lv_nmos[ids]
-write startup.raw vdd_v id1
+write startup.raw v(vdd) id1
 .endc
 .end
