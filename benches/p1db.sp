@@ -33,7 +33,7 @@ Xload outp outn 0 mixer_load
 .options method=gear reltol=1e-4
 .control
 save v(ep) v(en) v(inp) v(inn) v(outp) v(outn) @n.xdut.xcore.xpair.xm1.nsg13_lv_nmos[ids]
-tran 12p 646.5n 0 12p
+tran 6p 646.54n 0 6p
 let emf = v(ep) - v(en)
 let vin = v(inp) - v(inn)
 let vout = v(outp) - v(outn)

@@ -1,0 +1,131 @@
+# -----------------------------------------------------------------------------
+# measure/p1db.py  input 1 dB compression from a stepped tone
+# -----------------------------------------------------------------------------
+
+import sys
+
+import numpy as np
+
+from measure import MeasureError, command
+from measure.rawfile import read_plot
+from measure.tone import check_time, tone, window, window_mean
+
+F0              = 2.45e9
+STEP            = 16.326530612e-9
+PERIODS         = 20
+RS              = 100.0
+SMALL_STEPS     = 3
+PEAK_AT_DBM     = -15.0
+PEAK_SPAN_DB    = 0.5
+
+
+# =============================================================================
+# Steps
+# =============================================================================
+
+def step_windows(time, step=STEP, periods=PERIODS, f0=F0):
+    """Analysis window (t0, t1) of every whole step: its last periods of f0."""
+    time = check_time(time)
+    span = periods / f0
+    if not 0 < span <= step:
+        raise MeasureError(f"{periods} periods do not fit in a {step:.6g} s step")
+
+    # a record that stops less than half a period short of a step's end, as a
+    # rounded stop time does, still counts that step and ends its window early
+    count = int(np.floor((time[-1] + 0.5 / f0) / step))
+    windows = []
+    for index in range(count):
+        end = min((index + 1) * step, time[-1])
+        if end - span < max(index * step, time[0]):
+            raise MeasureError(f"step {index} has no room for {periods} periods")
+        windows.append((end - span, end))
+    return windows
+
+
+def available_dbm(amplitude, rs=RS):
+    with np.errstate(divide="ignore"):
+        return 10.0 * np.log10(np.abs(amplitude) ** 2 / (8.0 * rs) / 1e-3)
+
+
+def compression_point(pin, gain, small_steps=SMALL_STEPS):
+    """Input power where the gain first falls 1 dB below its small-signal value."""
+    pin = np.asarray(pin, dtype=float)
+    gain = np.asarray(gain, dtype=float)
+    if len(gain) <= small_steps:
+        raise MeasureError(f"{len(gain)} steps, more than {small_steps} needed")
+    if np.any(np.diff(pin) <= 0):
+        raise MeasureError("input power does not rise from step to step")
+
+    target = np.mean(gain[:small_steps]) - 1.0
+    below = np.nonzero(gain <= target)[0]
+    if below.size == 0:
+        raise MeasureError("gain never falls 1 dB below its small-signal value in the sweep")
+    index = int(below[0])
+    if index == 0:
+        raise MeasureError("gain of the first step is already 1 dB compressed")
+
+    fraction = (target - gain[index - 1]) / (gain[index] - gain[index - 1])
+    return float(pin[index - 1] + fraction * (pin[index] - pin[index - 1]))
+
+
+def peak_ratio(time, current, windows, pin, level=PEAK_AT_DBM, span=PEAK_SPAN_DB):
+    """max |i - I0| / I0 in the step nearest level dBm, I0 the first step's mean."""
+    pin = np.asarray(pin, dtype=float)
+    nearest = int(np.argmin(np.abs(pin - level)))
+    if abs(pin[nearest] - level) > span:
+        raise MeasureError(f"no step within {span} dB of {level} dBm (nearest {pin[nearest]:.3f})")
+
+    quiescent = window_mean(time, current, *windows[0])
+    if not quiescent > 0:
+        raise MeasureError(f"quiescent drain current {quiescent:.6g} A is not positive")
+
+    # the step is half open, so the point at its end belongs to the next one
+    _, values = window(time, current, *windows[nearest])
+    return float(np.max(np.abs(values[:-1] - quiescent)) / quiescent)
+
+
+# =============================================================================
+# Figures
+# =============================================================================
+
+def figures(time, emf, vout, id1, f0=F0, step=STEP, periods=PERIODS, rs=RS):
+    windows = step_windows(time, step, periods, f0)
+    source = np.array([tone(time, emf, f0, *span) for span in windows])
+    output = np.array([tone(time, vout, f0, *span) for span in windows])
+    if np.any(source == 0):
+        raise MeasureError("a step has no source tone")
+
+    pin = available_dbm(source, rs)
+    with np.errstate(divide="ignore"):
+        gain = 20.0 * np.log10(np.abs(output / source))
+    return {
+        "ip1db_lg_dbm": compression_point(pin, gain),
+        "ipk_over_id1": peak_ratio(time, id1, windows, pin),
+    }
+
+
+# =============================================================================
+# Command
+# =============================================================================
+
+def options(parser):
+    parser.add_argument("--step", type=float, default=STEP, help="amplitude step length (s)")
+    parser.add_argument("--f0", type=float, default=F0, help="tone frequency (Hz)")
+    parser.add_argument("--periods", type=int, default=PERIODS,
+                        help="periods analysed at the end of each step")
+
+
+def compute(folder, args):
+    if not (args.step > 0 and args.f0 > 0 and args.periods > 0):
+        raise MeasureError("--step, --f0 and --periods must be positive")
+    plot = read_plot(folder / "p1db.raw")
+    return figures(plot.real("time"), plot.real("emf"), plot.real("vout"), plot.real("id1"),
+                   args.f0, args.step, args.periods)
+
+
+def main(argv=None):
+    return command("measure.p1db", compute, options, argv)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
