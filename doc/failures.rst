@@ -38,3 +38,16 @@ output peak at 2.38 GHz and the input resonance at 2.29 GHz. M1 and M2 went
 to 45 um in 1.5 um fingers (Mb follows as one 1.5 um finger, so the mirror
 stays 1:30), Ld to 16 nH and Ls to 14.5 nH. The same bench then gave 39.5 ohm
 and a peak at 2.455 GHz.
+
+5. Gain imbalance over its stretch bound
+========================================
+
+The 20 mismatch samples of the ac testbench at tt give a p-half less n-half
+gain of 0.44 dB sigma (3 sigma bounds -1.16 and 1.50 dB), against the
+project's stretch bound of 0.5 dB. Runs with mismatch switched off
+(mm_ok=0) device by device showed that M1 and M2 alone give 0.445 dB. Splitting
+each of them into five separately drawn instances (9 um, 6 fingers) to
+average the kit's per-instance length draw lowered sigma only to 0.39 dB, so
+the threshold term, which scales with gate area, dominates, and the split was
+not kept. The row is a stretch row and stays missed; a larger input pair or a
+longer channel is the next step, with its cost in fT and Cgs.
