@@ -1,13 +1,13 @@
 *-------------------------------------------------------------------------------
 * tw_casbias.sp  cascode gate bias from icas
 *-------------------------------------------------------------------------------
-* vcas hangs 50 mV below vdd. M3's Vgs is 0.66 V at ss -20 C, so a gate any
+* vcas hangs about 60 mV below vdd. M3's Vgs is 0.66 V at ss -20 C, so a gate any
 * lower would leave dp under 0.3 V at 1.08 V. Because vcas needs no current to
 * exist, the loop through the M3 replica in tw_biasgen cannot rest at zero.
 
 .subckt tw_casbias icas vcas vdd vss
 
-* drop of icas (50 uA) from vdd
+* drop of icas (about 58 uA) from vdd
 XRc vdd vcas vss rppd w=1u l=3.6u
 
 * isolation from the copy's drain

@@ -96,7 +96,8 @@ signal current of 0.61 ID1 at -15 dBm in low gain.
 `signoff run` on each configuration in `signoff/`.
 
 `make tables` builds the gm/ID and fT tables from ngspice sweeps
-(`sizing/gmid.py`, tables in `build/sizing/`, plot in `doc/gmid_ft.png`).
+(`sizing/gmid.py`, tables in `build/sizing/`, plot in `doc/gmid_ft.png`);
+the plot needs matplotlib, which CI does not install because no test uses it.
 
 The project needs `signoff`, the sign-off tool installed on this machine kind,
 besides ngspice and the IHP SG13G2 PDK under `$PDK_ROOT`. The last line of a
