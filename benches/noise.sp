@@ -8,6 +8,8 @@ Thorn-wren noise figure, high gain
 .include cells/tw_lna.sp
 .include benches/mixer_load.sp
 
+.param cload = 150f
+
 * supply and reference
 Vdd   vdd 0 {vdd}
 Iref  vdd iref 50u
@@ -22,7 +24,7 @@ Vhg   hgsrc 0 {vdd}
 Rhg   hgsrc hg 1k
 
 Xdut  inp inn outp outn hg iref vdd 0 tw_lna
-Xload outp outn 0 mixer_load
+Xload outp outn 0 mixer_load c={cload}
 
 .control
 noise v(outp,outn) vemf lin 21 2.35G 2.55G

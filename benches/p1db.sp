@@ -8,6 +8,8 @@ Thorn-wren input compression, low gain
 .include cells/tw_lna.sp
 .include benches/mixer_load.sp
 
+.param cload = 150f
+
 .param f0 = 2.45e9
 .param tstep = {48/f0}
 .param pstart = -30
@@ -20,24 +22,28 @@ Iref  vdd iref 50u
 
 * floating 100 ohm source, stepped amplitude
 Bemf  ep en v = emf0 * pow(10, (pstart + floor(time / tstep)) / 20) * sin(2 * pi * f0 * time)
-Rsp   ep inp 50 noisy=0
+Rsp   ep sp 50 noisy=0
 Rsn   en inn 50 noisy=0
+Vip   sp inp 0
 
 * mode pin low through 1 kohm
 Vhg   hgsrc 0 0
 Rhg   hgsrc hg 1k
 
 Xdut  inp inn outp outn hg iref vdd 0 tw_lna
-Xload outp outn 0 mixer_load
+Xload outp outn 0 mixer_load c={cload}
 
 .options method=gear reltol=1e-4
 .control
-save v(ep) v(en) v(inp) v(inn) v(outp) v(outn) @n.xdut.xcore.xpair.xm1.nsg13_lv_nmos[ids]
+* M1's current leaves its source through Ls (its mean) and the source
+* (the signal), so both are probed outside the drawn core.
+save v(ep) v(en) v(inp) v(inn) v(outp) v(outn) i(vip) @r.xdut.xls_p.r1[i]
 tran 6p 646.54n 0 6p
 let emf = v(ep) - v(en)
 let vin = v(inp) - v(inn)
 let vout = v(outp) - v(outn)
-let id1 = @n.xdut.xcore.xpair.xm1.nsg13_lv_nmos[ids]
-write p1db.raw emf vin vout id1
+let isig = i(vip)
+let ibias = @r.xdut.xls_p.r1[i] - i(vip)
+write p1db.raw emf vin vout ibias isig
 .endc
 .end

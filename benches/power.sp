@@ -6,26 +6,31 @@ Thorn-wren supply power, high gain, no input
 .include cells/tw_lna.sp
 .include benches/mixer_load.sp
 
+.param cload = 150f
+
 * supply and reference
 Vdd  vdd 0 {vdd}
 Iref vdd iref 50u
 
 * source, 100 ohm differential, floating, noiseless and idle
-Rsrc inp inn 100 noisy=0
+Vsrc inp src 0
+Rsrc src inn 100 noisy=0
 
 * mode pin high through its source resistance
 Vhg  hgsrc 0 {vdd}
 Rhg  hgsrc hg 1k
 
 Xdut  inp inn outp outn hg iref vdd 0 tw_lna
-Xload outp outn 0 mixer_load
+Xload outp outn 0 mixer_load c={cload}
 
 .options method=gear reltol=1e-4
 .control
-save time v(vdd) i(vdd) @n.xdut.xcore.xpair.xm1.nsg13_lv_nmos[ids]
+* M1's current leaves its source through Ls and the idle source, both
+* outside the drawn core, so the probe survives extraction.
+save time v(vdd) i(vdd) i(vsrc) @r.xdut.xls_p.r1[i]
 tran 50p 100n
 let ivdd = -i(vdd)
-let id1 = @n.xdut.xcore.xpair.xm1.nsg13_lv_nmos[ids]
+let id1 = @r.xdut.xls_p.r1[i] + i(vsrc)
 write power.raw v(vdd) ivdd id1
 .endc
 .end

@@ -9,6 +9,8 @@ Thorn-wren bias start-up from a supply ramp
 .include cells/tw_lna.sp
 .include benches/mixer_load.sp
 
+.param cload = 150f
+
 * supply ramp, 0 to vdd in 2 us
 Vdd   vdd 0 pwl(0 0 2u {vdd})
 
@@ -16,19 +18,22 @@ Vdd   vdd 0 pwl(0 0 2u {vdd})
 Biref vdd iref i = 50u * tanh(max(v(vdd) - v(iref), 0) / 50m)
 
 * floating 100 ohm source, idle
-Rsrc  inp inn 100 noisy=0
+Vsrc  inp src 0
+Rsrc  src inn 100 noisy=0
 
 * mode pin tied high through 1 kohm
 Rhg   vdd hg 1k
 
 Xdut  inp inn outp outn hg iref vdd 0 tw_lna
-Xload outp outn 0 mixer_load
+Xload outp outn 0 mixer_load c={cload}
 
 .options method=gear reltol=1e-4
 .control
-save v(vdd) @n.xdut.xcore.xpair.xm1.nsg13_lv_nmos[ids]
+* M1's current leaves its source through Ls and the idle source, both
+* outside the drawn core, so the probe survives extraction.
+save v(vdd) i(vsrc) @r.xdut.xls_p.r1[i]
 tran 1n 3u 0 2n uic
-let id1 = @n.xdut.xcore.xpair.xm1.nsg13_lv_nmos[ids]
+let id1 = @r.xdut.xls_p.r1[i] + i(vsrc)
 write startup.raw v(vdd) id1
 .endc
 .end

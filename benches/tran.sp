@@ -6,6 +6,8 @@ Thorn-wren function, low gain to high gain through the mode pin
 .include cells/tw_lna.sp
 .include benches/mixer_load.sp
 
+.param cload = 150f
+
 .param f0 = 2.45e9
 * EMF of -40 dBm available from 100 ohm, sqrt(8 * 100 ohm * 100 nW)
 .param emf = 8.944m
@@ -24,7 +26,7 @@ Vhg   hgsrc 0 pulse(0 {vdd} 40n 200p 200p 1 2)
 Rhg   hgsrc hg 1k
 
 Xdut  inp inn outp outn hg iref vdd 0 tw_lna
-Xload outp outn 0 mixer_load
+Xload outp outn 0 mixer_load c={cload}
 
 .options method=gear reltol=1e-4
 .control

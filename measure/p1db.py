@@ -68,27 +68,32 @@ def compression_point(pin, gain, small_steps=SMALL_STEPS):
     return float(pin[index - 1] + fraction * (pin[index] - pin[index - 1]))
 
 
-def peak_ratio(time, current, windows, pin, level=PEAK_AT_DBM, span=PEAK_SPAN_DB):
-    """max |i - I0| / I0 in the step nearest level dBm, I0 the first step's mean."""
+def peak_ratio(time, signal, bias, windows, pin, level=PEAK_AT_DBM, span=PEAK_SPAN_DB):
+    """Peak signal current over I0 in the step nearest level dBm.
+
+    I0 is the mean bias current of the first step, and the peak is taken about
+    the signal current's own mean in the step.
+    """
     pin = np.asarray(pin, dtype=float)
     nearest = int(np.argmin(np.abs(pin - level)))
     if abs(pin[nearest] - level) > span:
         raise MeasureError(f"no step within {span} dB of {level} dBm (nearest {pin[nearest]:.3f})")
 
-    quiescent = window_mean(time, current, *windows[0])
+    quiescent = window_mean(time, bias, *windows[0])
     if not quiescent > 0:
         raise MeasureError(f"quiescent drain current {quiescent:.6g} A is not positive")
 
     # the step is half open, so the point at its end belongs to the next one
-    _, values = window(time, current, *windows[nearest])
-    return float(np.max(np.abs(values[:-1] - quiescent)) / quiescent)
+    _, values = window(time, signal, *windows[nearest])
+    values = values[:-1]
+    return float(np.max(np.abs(values - values.mean())) / quiescent)
 
 
 # =============================================================================
 # Figures
 # =============================================================================
 
-def figures(time, emf, vout, id1, f0=F0, step=STEP, periods=PERIODS, rs=RS):
+def figures(time, emf, vout, ibias, isig, f0=F0, step=STEP, periods=PERIODS, rs=RS):
     windows = step_windows(time, step, periods, f0)
     source = np.array([tone(time, emf, f0, *span) for span in windows])
     output = np.array([tone(time, vout, f0, *span) for span in windows])
@@ -100,7 +105,7 @@ def figures(time, emf, vout, id1, f0=F0, step=STEP, periods=PERIODS, rs=RS):
         gain = 20.0 * np.log10(np.abs(output / source))
     return {
         "ip1db_lg_dbm": compression_point(pin, gain),
-        "ipk_over_id1": peak_ratio(time, id1, windows, pin),
+        "ipk_over_id1": peak_ratio(time, isig, ibias, windows, pin),
     }
 
 
@@ -119,8 +124,8 @@ def compute(folder, args):
     if not (args.step > 0 and args.f0 > 0 and args.periods > 0):
         raise MeasureError("--step, --f0 and --periods must be positive")
     plot = read_plot(folder / "p1db.raw")
-    return figures(plot.real("time"), plot.real("emf"), plot.real("vout"), plot.real("id1"),
-                   args.f0, args.step, args.periods)
+    return figures(plot.real("time"), plot.real("emf"), plot.real("vout"), plot.real("ibias"),
+                   plot.real("isig"), args.f0, args.step, args.periods)
 
 
 def main(argv=None):

@@ -112,6 +112,15 @@ def rollett_k(s):
                 / (2.0 * np.abs(s12 * s21)))
 
 
+def edwards_sinsky_mu(s):
+    """Geometric stability factor; above 1 alone is necessary and sufficient."""
+    s11, s12, s21, s22 = s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1]
+    delta = s11 * s22 - s12 * s21
+    with np.errstate(divide="ignore", invalid="ignore"):
+        return ((1.0 - np.abs(s11) ** 2)
+                / (np.abs(s22 - delta * np.conj(s11)) + np.abs(s12 * s21)))
+
+
 def worst_return_db(freq, gamma, low=BAND[0], high=BAND[1]):
     """Largest 20 log10 |gamma| over [low, high], band edges interpolated."""
     if freq[0] > low or freq[-1] < high:
@@ -125,12 +134,12 @@ def worst_return_db(freq, gamma, low=BAND[0], high=BAND[1]):
     return float(values.max())
 
 
-def least_k(freq, k, low=K_SWEEP[0], high=K_SWEEP[1]):
+def least_k(freq, k, low=K_SWEEP[0], high=K_SWEEP[1], name="Rollett K"):
     if freq[0] > low * (1 + 1e-6) or freq[-1] < high * (1 - 1e-6):
         raise MeasureError(
             f"sweep {freq[0]:.6g} to {freq[-1]:.6g} Hz does not cover {low:.6g} to {high:.6g} Hz")
     if not np.all(np.isfinite(k)):
-        raise MeasureError("Rollett K is not finite (S12 S21 is zero)")
+        raise MeasureError(f"{name} is not finite (S12 S21 is zero)")
     return float(np.min(k))
 
 
@@ -138,6 +147,7 @@ def figures(name, freq, s):
     return {
         f"s11_{name}_db": worst_return_db(freq, gamma_in(s)),
         f"k_{name}_min":  least_k(freq, rollett_k(s)),
+        f"mu_{name}_min": least_k(freq, edwards_sinsky_mu(s), name="mu"),
     }
 
 

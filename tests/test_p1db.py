@@ -51,7 +51,10 @@ def stepped_record(path, swing=1.0, first=-30.0, spacing=0.5, steps=53, linear=F
     emf = emf_amplitude(level) * np.sin(2 * np.pi * F0 * time + 0.4)
     vin = emf / 2
     vout = SLOPE * vin if linear else swing * np.tanh(SLOPE * vin / swing)
-    write_raw(path, {"time": time, "emf": emf, "vin": vin, "vout": vout, "id1": I0 + GM * vin})
+    # the bias vector carries cap currents as well, which its mean drops
+    bias = I0 + 3 * GM * vin
+    write_raw(path, {"time": time, "emf": emf, "vin": vin, "vout": vout,
+                     "ibias": bias, "isig": GM * vin})
     return path
 
 
@@ -141,9 +144,10 @@ def test_too_few_steps():
 def test_peak_ratio_takes_the_step_nearest_minus_15_dbm(pin, expected):
     time = np.linspace(0.0, 4.0, 40001)
     swing = np.array([0.0, 0.1, 0.2, 0.3])[np.minimum(time.astype(int), 3)]
-    current = 2.0 * (1 + swing * np.sin(2 * np.pi * 10.25 * time))
+    signal = 2.0 * swing * np.sin(2 * np.pi * 10 * time) + 0.7
+    bias = 2.0 + 0.5 * np.sin(2 * np.pi * 10 * time)
     windows = [(0.0, 1.0), (1.0, 2.0), (2.0, 3.0), (3.0, 4.0)]
-    assert peak_ratio(time, current, windows, np.array(pin, dtype=float)) == \
+    assert peak_ratio(time, signal, bias, windows, np.array(pin, dtype=float)) == \
         pytest.approx(expected, rel=1e-4)
 
 
@@ -173,11 +177,11 @@ def test_missing_file(tmp_path):
     assert "no such file" in assert_failed(run_module("p1db", tmp_path))
 
 
-@pytest.mark.parametrize("vector", ["emf", "vout", "id1"])
+@pytest.mark.parametrize("vector", ["emf", "vout", "ibias", "isig"])
 def test_missing_vector(tmp_path, vector):
     time = uneven_time(6 * STEP, 1 / F0 / 50, seed=2)
     vectors = {"time": time, "emf": np.sin(2 * np.pi * F0 * time), "vin": 0.5 * time,
-               "vout": time, "id1": time}
+               "vout": time, "ibias": time, "isig": time}
     vectors.pop(vector)
     write_raw(tmp_path / "p1db.raw", vectors)
     assert vector in assert_failed(run_module("p1db", tmp_path))

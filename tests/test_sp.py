@@ -9,7 +9,7 @@ import pytest
 import skrf
 
 from measure import MeasureError
-from measure.sp import gamma_in, least_k, load, rollett_k, worst_return_db
+from measure.sp import edwards_sinsky_mu, gamma_in, least_k, load, rollett_k, worst_return_db
 from support import assert_failed, figures as printed, run_deck, run_module
 
 FULL = np.linspace(0.1e9, 10e9, 991)
@@ -55,6 +55,8 @@ def test_ngspice_touchstone(ngspice_files):
     # port 2 open leaves the 150 ohm shunt alone: (150 - 100) / (150 + 100) = 0.2
     assert values["s11_hg_db"] == pytest.approx(20 * np.log10(0.2), abs=1e-4)
     assert values["k_hg_min"] == pytest.approx(1.0, abs=1e-5)
+    # (1 - 0.0625) / (|-0.25 - 0.125| + 0.5625) for the same shunt
+    assert values["mu_hg_min"] == pytest.approx(1.0, abs=1e-5)
 
     # the ladder, worked by scikit-rf's own cascade and stability
     ladder = skrf.Network(str(ngspice_files / "lg.s2p"))
@@ -64,7 +66,8 @@ def test_ngspice_touchstone(ngspice_files):
     assert band.sum() == 11
     assert values["s11_lg_db"] == pytest.approx(20 * np.log10(np.abs(gin[band])).max(), abs=1e-6)
     assert values["k_lg_min"] == pytest.approx(ladder.stability.min(), rel=1e-9)
-    assert len(values) == 4
+    assert values["mu_lg_min"] == pytest.approx(edwards_sinsky_mu(ladder.s).min(), rel=1e-9)
+    assert len(values) == 6
 
 
 def test_load_reads_ngspice_layout(ngspice_files):
@@ -102,6 +105,28 @@ def test_rollett_k_known_values():
     general = network(0.3 + 0.2j, 2.5 - 1j, 0.05 + 0.02j, -0.4 + 0.1j)
     built = skrf.Network(frequency=skrf.Frequency.from_f(FULL, unit="hz"), s=general, z0=100)
     assert np.allclose(rollett_k(general), built.stability, rtol=1e-12)
+
+
+def test_mu_known_values():
+    pad = network(0.0, 10 ** (-10 / 20), 10 ** (-10 / 20), 0.0)
+    assert edwards_sinsky_mu(pad) == pytest.approx(10.0, rel=1e-9)
+
+    amplifier = network(0.0, 2.0, 0.1, 0.0)
+    assert edwards_sinsky_mu(amplifier) == pytest.approx(5.0, rel=1e-12)
+
+    # K = 1.25 with |Delta| = 2: K alone passes, mu = 1 / 2 does not
+    unstable = network(0.0, 4.0, 0.5, 0.0)
+    assert rollett_k(unstable) == pytest.approx(1.25, rel=1e-12)
+    assert edwards_sinsky_mu(unstable) == pytest.approx(0.5, rel=1e-12)
+
+    # input and output swapped: mu uses S11 and is not symmetric in the ports
+    general = network(0.3 + 0.2j, 2.5 - 1j, 0.05 + 0.02j, -0.4 + 0.1j)
+    delta = (0.3 + 0.2j) * (-0.4 + 0.1j) - (0.05 + 0.02j) * (2.5 - 1j)
+    expected = (1 - abs(0.3 + 0.2j) ** 2) / (
+        abs(-0.4 + 0.1j - delta * np.conj(0.3 + 0.2j)) + abs((0.05 + 0.02j) * (2.5 - 1j)))
+    assert edwards_sinsky_mu(general) == pytest.approx(expected, rel=1e-12)
+    swapped = network(-0.4 + 0.1j, 0.05 + 0.02j, 2.5 - 1j, 0.3 + 0.2j)
+    assert not np.allclose(edwards_sinsky_mu(swapped), expected)
 
 
 @pytest.mark.parametrize("reverse", [False, True])

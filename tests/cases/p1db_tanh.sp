@@ -10,8 +10,9 @@ bout vout 0 v = swing * tanh(slope * v(vin) / swing)
 .control
 set num_threads=1
 tran 1p 865.3n 0 6p
-* drain current stand-in, 1.5 mA plus 10 mS of the input
-let id1 = 1.5m + 10m * v(vin)
-write p1db.raw emf vin vout id1
+* bias and signal current stand-ins, 1.5 mA and 10 mS of the input
+let ibias = 1.5m + 30m * v(vin)
+let isig = 10m * v(vin)
+write p1db.raw emf vin vout ibias isig
 .endc
 .end
