@@ -116,14 +116,62 @@ cascode_dummy = nmos(2 * CASCODE_W / CASCODE_NG, CASCODE_L, 2)
 coupling      = pcell("cmim", w=f"{CC_W}u", l=f"{CC_L}u")
 
 
+
+def vias(name, x1, y1, x2, y2, size, space):
+    """Array of square vias centred in a box."""
+    pitch = size + space
+    columns = max(1, int((x2 - x1 + space) / pitch + 1e-6))
+    rows = max(1, int((y2 - y1 + space) / pitch + 1e-6))
+    x0 = (x1 + x2 - columns * pitch + space) / 2
+    y0 = (y1 + y2 - rows * pitch + space) / 2
+    for column in range(columns):
+        for row in range(rows):
+            x, y = x0 + column * pitch, y0 + row * pitch
+            box(name, x, y, x + size, y + size, mirror=False)
+
+
+def stack(x, y, size, bottom, top_layer, mirror=True):
+    """Via stack from the metal `bottom` up to `top_layer`, one pad per metal."""
+    order = ["m2", "m3", "m4", "m5", "tm1"]
+    cuts = {"m2": "via2", "m3": "via3", "m4": "via4", "m5": "topvia1"}
+    half = size / 2
+    metals = order[order.index(bottom):order.index(top_layer) + 1]
+    for metal in metals:
+        box(metal, x - half, y - half, x + half, y + half, mirror=mirror)
+    for metal in metals[:-1]:
+        size_, space, inset = (0.42, 0.42, 0.1) if metal == "m5" else (0.19, 0.22, 0.2)
+        for sign in ((1, -1) if mirror else (1,)):
+            vias(cuts[metal], sign * x - half + inset, y - half + inset,
+                 sign * x + half - inset, y + half - inset, size_, space)
+
+
 # =============================================================================
 # Rows
 # =============================================================================
+VIA1, VIA_SPACE = 0.19, 0.22
+TAP = 0.26              # Metal2 over a strip
+
+
+class Track:
+    def __init__(self, bottom):
+        self.bottom, self.top = bottom, bottom + TRACK
+        self.centre = bottom + TRACK / 2
+        self.reach = []     # x of everything landing on the left half
+
+    def land(self, x, from_below):
+        """Via2 where a tap lands; returns the y at which the tap's Metal2 ends."""
+        self.reach.append(x)
+        y = self.bottom + 0.2 if from_below else self.top - 0.2
+        box("via2", x - VIA1 / 2, y - VIA1 / 2, x + VIA1 / 2, y + VIA1 / 2)
+        return y + (VIA1 / 2 + 0.05 if from_below else -VIA1 / 2 - 0.05)
+
+
 class Row:
     """One row of ABAB groups, left half: outer group p, inner group n."""
 
     def __init__(self, group, dummy, y, gate_below):
         self.strips, self.gates, self.width = fingers_of(group)
+        self.dummy_gates = fingers_of(dummy)[1]
         self.finger = group.dbbox().height() - 2 * 0.18
         self.dummy_width = dummy.dbbox().width()
         self.y = y
@@ -139,35 +187,188 @@ class Row:
         above = TIE_GAP if gate_below else 0.8
         self.tie_low = (y - below - TIE, y - below)
         self.tie_high = (self.top + above, self.top + above + TIE)
+        self.ring_low = sum(self.tie_low) / 2
+        self.ring_high = sum(self.tie_high) / 2
 
         place(group, self.outer, y)
         place(group, self.inner, y)
         place(dummy, self.dummy, y)
-        self.place_ties()
 
-    def place_ties(self):
+    # gate strap: poly across the fingers, contacted to a Metal1 strap
+    def gate_strap(self, x, gates):
+        if self.gate_below:
+            poly, cont, metal = (self.y - 0.50, self.y - 0.18), (self.y - 0.43, self.y - 0.27), \
+                                (self.y - 0.48, self.y - 0.22)
+        else:
+            poly, cont, metal = (self.top + 0.18, self.top + 0.50), \
+                                (self.top + 0.27, self.top + 0.43), (self.top + 0.22, self.top + 0.48)
+        box("poly", x + gates[0] - 0.15, poly[0], x + gates[-1] + 0.15, poly[1])
+        for gate in gates:
+            box("cont", x + gate - 0.08, cont[0], x + gate + 0.08, cont[1])
+        return metal
+
+    def strip(self, x, down, track):
+        """Via1 column on a source or drain strip, and its Metal2 tap to a track."""
+        count = int((self.finger - 0.1 + VIA_SPACE) / (VIA1 + VIA_SPACE))
+        span = count * VIA1 + (count - 1) * VIA_SPACE
+        y0 = self.y + (self.finger - span) / 2
+        box("m1", x - 0.105, self.y, x + 0.105, self.top)
+        for index in range(count):
+            y = y0 + index * (VIA1 + VIA_SPACE)
+            box("via1", x - VIA1 / 2, y, x + VIA1 / 2, y + VIA1)
+        if down:
+            box("m2", x - TAP / 2, track.land(x, False), x + TAP / 2, y0 + span + 0.05)
+        else:
+            box("m2", x - TAP / 2, y0 - 0.05, x + TAP / 2, track.land(x, True))
+
+    def ties(self):
         span = 2 * -self.end
         for low, high in (self.tie_low, self.tie_high):
             place(pcell("ptap1", w=f"{span:.3f}u", l=f"{TIE}u"), self.end, low, mirror=False)
-            box("m1", self.end, (low + high) / 2 - 0.15, -self.end, (low + high) / 2 + 0.15,
-                mirror=False)
+            centre = (low + high) / 2
+            box("m1", self.end, centre - 0.15, -self.end, centre + 0.15, mirror=False)
 
-        # end and axis ties, clear of the row ties' contacts
-        low, high = self.tie_low[1] + 0.3, self.tie_high[0] - 0.3
-        post = pcell("ptap1", w=f"{TIE}u", l=f"{high - low:.3f}u")
-        place(post, self.end, low)
-        place(post, -TIE / 2, low, mirror=False)
-        self.posts = (low, high)
+        # end and axis ties, clear of the row ties' contacts; the cascode's
+        # axis tie stops below the vcas strap, which crosses the axis
+        low, high = self.tie_low[1] + 0.4, self.tie_high[0] - 0.4
+        axis_high = high if self.gate_below else self.top
+        place(pcell("ptap1", w=f"{TIE}u", l=f"{high - low:.3f}u"), self.end, low)
+        place(pcell("ptap1", w=f"{TIE}u", l=f"{axis_high - low:.3f}u"), -TIE / 2, low,
+              mirror=False)
+        box("m1", self.end + TIE / 2 - 0.15, self.ring_low, self.end + TIE / 2 + 0.15,
+            self.ring_high)
+        axis_top = self.ring_high if self.gate_below else axis_high - 0.02
+        box("m1", -0.15, self.ring_low, 0.15, axis_top, mirror=False)
+
+        # dummies: gates, sources and drains all on the ring
+        self.gate_strap(self.dummy, self.dummy_gates)
+        box("m1", self.dummy, self.ring_low, self.dummy + self.dummy_width, self.ring_high)
 
 
+# =============================================================================
+# Placement
+# =============================================================================
 pair = Row(pair_group, pair_dummy, 0.0, gate_below=True)
 cascode_y = pair.tie_high[1] + 2 * TRACK + TRACK_GAP + 0.4 + TIE + TIE_GAP
 cascode = Row(cascode_group, cascode_dummy, cascode_y, gate_below=False)
 
-# coupling capacitors below the source and gate buses
-bus_bottom = pair.tie_low[0] - 0.2 - 4 * TRACK - 3 * TRACK_GAP
+# buses, left half: the outer group's net first
+source_p = Track(pair.tie_low[0] - 0.2 - TRACK)                 # sp
+source_n = Track(source_p.bottom - TRACK_GAP - TRACK)           # sn
+gate_p   = Track(source_n.bottom - TRACK_GAP - TRACK)           # gp
+gate_n   = Track(gate_p.bottom - TRACK_GAP - TRACK)             # gn
+drain_p  = Track(pair.tie_high[1] + 0.2)                        # dp
+drain_n  = Track(drain_p.top + TRACK_GAP)                       # dn
+out_p    = Track(cascode.tie_high[1] + 0.2)                     # outp
+out_n    = Track(out_p.top + TRACK_GAP)                         # outn
+
+# coupling capacitors below the buses, bottom plate on the source
+ISLAND = 2.2
 plate = coupling.dbbox()
-cap_top = bus_bottom - 0.6 - 1.0
-place(coupling, -CAP_GAP / 2 - plate.right, cap_top - plate.top)
+cap_top = gate_n.centre - ISLAND / 2 - 1.0
+cap_x = -CAP_GAP / 2 - plate.right
+place(coupling, cap_x, cap_top - plate.top)
+mim_top = cap_top - 0.6
+
+
+# =============================================================================
+# Routing
+# =============================================================================
+pair.ties()
+cascode.ties()
+
+# input pair: sources down, drains up, gates down from a strap below
+for x, source, drain, gate in ((pair.outer, source_p, drain_p, gate_p),
+                               (pair.inner, source_n, drain_n, gate_n)):
+    strap = pair.gate_strap(x, pair.gates)
+    drains = [x + s for s in pair.strips[1::2]]
+    box("m1", x + pair.gates[0] - 0.08, strap[0], drains[-1] + 0.145, strap[1])
+    for index, strip in enumerate(pair.strips):
+        pair.strip(x + strip, down=index % 2 == 0, track=source if index % 2 == 0 else drain)
+    for xd in drains:
+        y = (strap[0] + strap[1]) / 2
+        box("via1", xd - VIA1 / 2, y - VIA1 / 2, xd + VIA1 / 2, y + VIA1 / 2)
+        box("m2", xd - TAP / 2, gate.land(xd, False), xd + TAP / 2, y + VIA1 / 2 + 0.05)
+
+# cascodes: sources down, drains up, one vcas strap across the row
+for x, source, drain in ((cascode.outer, drain_p, out_p), (cascode.inner, drain_n, out_n)):
+    strap = cascode.gate_strap(x, cascode.gates)
+    for index, strip in enumerate(cascode.strips):
+        cascode.strip(x + strip, down=index % 2 == 0, track=source if index % 2 == 0 else drain)
+vcas_edge = cascode.outer + cascode.gates[0] - 0.08
+box("m1", vcas_edge, strap[0], -vcas_edge, strap[1], mirror=False)
+
+# rings joined
+link = pair.end + TIE / 2
+box("m1", link - 0.15, pair.ring_high, link + 0.15, cascode.ring_low)
+
+# bottom plate: Metal4 down from sp to a Metal5 tab on the plate
+SOURCE_DROP, GATE_DROP = -20.0, -14.0
+source_p.reach.append(SOURCE_DROP)
+stack(SOURCE_DROP, source_p.centre, TRACK, "m3", "m4")
+box("m4", SOURCE_DROP - 0.5, cap_top + 0.05, SOURCE_DROP + 0.5, source_p.centre)
+stack(SOURCE_DROP, cap_top + 0.4, TRACK, "m4", "m5")
+box("m5", SOURCE_DROP - 0.5, cap_top - 0.2, SOURCE_DROP + 0.5, cap_top + 0.4)
+
+# top plate: stack from gn up to TopMetal1, strap down onto the plate
+gate_n.reach.append(GATE_DROP)
+stack(GATE_DROP, gate_n.centre, TRACK, "m3", "m5")
+stack(GATE_DROP, gate_n.centre, ISLAND, "m5", "tm1")
+box("tm1", GATE_DROP - ISLAND / 2, mim_top - 1.5, GATE_DROP + ISLAND / 2, gate_n.centre)
+
+
+# =============================================================================
+# Buses and crossovers
+# =============================================================================
+# At the axis the left net of the upper track stays on Metal3 and steps down
+# to the lower track; the other net hops over it on Metal4. One crossing each.
+HOP = 1.6
+
+
+def bus(upper, lower):
+    upper_end = min(upper.reach) - 0.5
+    lower_end = min(lower.reach) - 0.5
+    box("m3", upper_end, upper.bottom, 0.5, upper.top, mirror=False)
+    box("m3", -0.5, lower.bottom, 0.5, upper.top, mirror=False)
+    box("m3", -0.5, lower.bottom, -lower_end, lower.top, mirror=False)
+
+    box("m3", lower_end, lower.bottom, -HOP + 0.5, lower.top, mirror=False)
+    box("m3", HOP - 0.5, upper.bottom, -upper_end, upper.top, mirror=False)
+    stack(-HOP, lower.centre, TRACK, "m3", "m4", mirror=False)
+    stack(HOP, upper.centre, TRACK, "m3", "m4", mirror=False)
+    middle = (upper.bottom + lower.top) / 2
+    box("m4", -HOP - 0.5, lower.bottom, -HOP + 0.5, middle + 0.5, mirror=False)
+    box("m4", -HOP - 0.5, middle - 0.5, HOP + 0.5, middle + 0.5, mirror=False)
+    box("m4", HOP - 0.5, middle - 0.5, HOP + 0.5, upper.top, mirror=False)
+    return upper_end, lower_end
+
+
+source_end, _ = bus(source_p, source_n)
+gate_end, _ = bus(gate_p, gate_n)
+bus(drain_n, drain_p)
+_, out_end = bus(out_n, out_p)
+
+
+# =============================================================================
+# Ports
+# =============================================================================
+label("m3.text", source_end + 0.3, source_p.centre, "sp", "sn")
+label("m3.text", gate_end + 0.3, gate_p.centre, "gp", "gn")
+label("m3.text", out_end + 0.3, out_p.centre, "outp", "outn")
+label("m1.text", 0.0, (strap[0] + strap[1]) / 2, "vcas")
+label("m1.text", pair.end + TIE / 2, pair.ring_low, "vss")
 
 layout.write(OUT)
+print(f"tw_core.py: wrote {OUT}, {top.dbbox().width():.2f} x {top.dbbox().height():.2f} um")
+
+
+# =============================================================================
+# Picture
+# =============================================================================
+if PNG:
+    view = pya.LayoutView()
+    view.load_layout(OUT)
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(PNG, 900, 640)
+    print(f"tw_core.py: wrote {PNG}")
