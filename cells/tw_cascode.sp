@@ -12,10 +12,4 @@
 XM3 outp vcas dp vss sg13_lv_nmos w=120u l=0.13u ng=60
 XM4 outn vcas dn vss sg13_lv_nmos w=120u l=0.13u ng=60
 
-* wire loads before layout
-Cwd_p dp vss 5f
-Cwd_n dn vss 5f
-Cwo_p outp vss 10f
-Cwo_n outn vss 10f
-
 .ends tw_cascode

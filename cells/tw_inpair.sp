@@ -16,13 +16,4 @@ XM2 dn gn sn vss sg13_lv_nmos w=45u l=0.13u ng=30
 XC1 gn sp cap_cmim w=28u l=28u
 XC2 gp sn cap_cmim w=28u l=28u
 
-* wire loads before layout
-* 10 fF on each node, plus 15 fF of bottom plate on each source
-Cws_p sp vss 25f
-Cws_n sn vss 25f
-Cwg_p gp vss 10f
-Cwg_n gn vss 10f
-Cwd_p dp vss 5f
-Cwd_n dn vss 5f
-
 .ends tw_inpair
