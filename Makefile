@@ -7,8 +7,9 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/lna.toml
 BENCHES := tran ac sp noise p1db power startup
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: sim test pytest signoff tables clean
+.PHONY: sim test pytest signoff tables clean layout picture crossings
 
 # every bench at tt, then the results table
 sim:
@@ -24,14 +25,32 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # each configuration whole; a run that ends in FAIL or ERROR stops make
-signoff:
+signoff: layout
 	@for config in $(CONFIGS); do \
 	  echo "== $(SIGNOFF) run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
 
+# drawn core, GDS and its picture
+layout:
+	@mkdir -p build/layout
+	$(KLAYOUT) -r layout/tw_core.py -rd out=build/layout/tw_core.gds
+
+picture:
+	@mkdir -p build/layout
+	$(KLAYOUT) -r layout/tw_core.py -rd out=build/layout/tw_core.gds -rd png=doc/tw_core.png
+
 tables:
 	$(PYTHON) sizing/gmid.py build --plot
+
+# each block's shortest bench at the crossings of the ranges, outside CI
+# The results table is rewritten even when a row is missed, and the exit
+# status is signoff's.
+crossings:
+	@$(SIGNOFF) run crossings/lna_crossings.toml --only spec -j 2; status=$$?; \
+	$(PYTHON) doc/crossings_table.py --update doc/crossings.rst || exit 1; \
+	$(PYTHON) doc/crossings_table.py; \
+	exit $$status
 
 clean:
 	rm -rf build
