@@ -1,10 +1,6 @@
 # -----------------------------------------------------------------------------
 # layout/tw_core.py  drawn core placed from the kit's PCells
 # -----------------------------------------------------------------------------
-# klayout -zz -r layout/tw_core.py [-rd out=GDS] [-rd png=PNG]
-# with KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout
-
-import os
 
 import pya
 
@@ -29,10 +25,13 @@ GROUP_GAP  = 1.0
 DUMMY_GAP  = 0.6
 TIE        = 0.6        # tie active width
 TIE_GAP    = 0.6        # tie active to device active
+STRAP_ROOM = 0.8        # device active to tie active across the gate strap
 TRACK      = 1.0        # bus width
 TRACK_GAP  = 0.6
+OUT_GAP    = 1.6        # between the output tracks, which load the tank
 CAP_GAP    = 2.0        # between the two MIM bottom plates
 
+# from klayout's command line: -rd out=GDS -rd png=PNG
 OUT = globals().get("out", "build/layout/tw_core.gds")
 PNG = globals().get("png", "")
 
@@ -79,44 +78,6 @@ def label(name, x, y, left, right=None):
         top.shapes(layer[name]).insert(pya.DText(right, -x, y))
 
 
-def pcell(name, **parameters):
-    cell = layout.create_cell(name, "SG13_dev",
-                              {key: str(value) for key, value in parameters.items()})
-    if cell is None:
-        raise SystemExit(f"tw_core.py: PCell {name} not found (is KLAYOUT_PATH set?)")
-    return cell
-
-
-def nmos(width, length, fingers):
-    finger = width / fingers
-    if finger < 0.3 or abs(finger * 100 - round(finger * 100)) > 1e-6:
-        raise SystemExit(f"tw_core.py: finger width {finger:.4f} um gets no contacts")
-    return pcell("nmos", w=f"{width:.4f}u", l=f"{length:.4f}u", ng=fingers)
-
-
-def fingers_of(cell):
-    """Strip and gate centres (um, cell frame), read back from the PCell."""
-    def centres(name):
-        return sorted(round((shape.bbox().left + shape.bbox().right) / 2 * layout.dbu, 4)
-                      for shape in cell.shapes(layer[name]).each())
-    return centres("m1"), centres("poly"), cell.dbbox().width()
-
-
-# =============================================================================
-# Cells
-# =============================================================================
-for count in (PAIR_NG, CASCODE_NG):
-    if count % GROUPS:
-        raise SystemExit(f"tw_core.py: {count} fingers do not split into {GROUPS} groups")
-
-pair_group    = nmos(PAIR_W / GROUPS, PAIR_L, PAIR_NG // GROUPS)
-cascode_group = nmos(CASCODE_W / GROUPS, CASCODE_L, CASCODE_NG // GROUPS)
-pair_dummy    = nmos(2 * PAIR_W / PAIR_NG, PAIR_L, 2)
-cascode_dummy = nmos(2 * CASCODE_W / CASCODE_NG, CASCODE_L, 2)
-coupling      = pcell("cmim", w=f"{CC_W}u", l=f"{CC_L}u")
-
-
-
 def vias(name, x1, y1, x2, y2, size, space):
     """Array of square vias centred in a box."""
     pitch = size + space
@@ -139,17 +100,57 @@ def stack(x, y, size, bottom, top_layer, mirror=True):
     for metal in metals:
         box(metal, x - half, y - half, x + half, y + half, mirror=mirror)
     for metal in metals[:-1]:
-        size_, space, inset = (0.42, 0.42, 0.1) if metal == "m5" else (0.19, 0.22, 0.2)
+        cut, space, inset = (0.42, 0.42, 0.1) if metal == "m5" else (0.19, 0.22, 0.2)
         for sign in ((1, -1) if mirror else (1,)):
             vias(cuts[metal], sign * x - half + inset, y - half + inset,
-                 sign * x + half - inset, y + half - inset, size_, space)
+                 sign * x + half - inset, y + half - inset, cut, space)
+
+
+def pcell(name, **parameters):
+    cell = layout.create_cell(name, "SG13_dev",
+                              {key: str(value) for key, value in parameters.items()})
+    if cell is None:
+        raise RuntimeError(f"tw_core.py: PCell {name} not found (is KLAYOUT_PATH set?)")
+    return cell
+
+
+def nmos(width, length, fingers):
+    finger = width / fingers
+    if finger < 0.3 or abs(finger * 100 - round(finger * 100)) > 1e-6:
+        raise RuntimeError(f"tw_core.py: finger width {finger:.4f} um gets no contacts")
+    return pcell("nmos", w=f"{width:.4f}u", l=f"{length:.4f}u", ng=fingers)
+
+
+def fingers_of(cell):
+    """Strip and gate centres (um, cell frame), read back from the PCell."""
+    def centres(name):
+        return sorted(round((shape.bbox().left + shape.bbox().right) / 2 * layout.dbu, 4)
+                      for shape in cell.shapes(layer[name]).each())
+    return centres("m1"), centres("poly"), cell.dbbox().width()
+
+
+# =============================================================================
+# Cells
+# =============================================================================
+for count in (PAIR_NG, CASCODE_NG):
+    if count % GROUPS:
+        raise RuntimeError(f"tw_core.py: {count} fingers do not split into {GROUPS} groups")
+
+pair_group    = nmos(PAIR_W / GROUPS, PAIR_L, PAIR_NG // GROUPS)
+cascode_group = nmos(CASCODE_W / GROUPS, CASCODE_L, CASCODE_NG // GROUPS)
+pair_dummy    = nmos(2 * PAIR_W / PAIR_NG, PAIR_L, 2)
+cascode_dummy = nmos(2 * CASCODE_W / CASCODE_NG, CASCODE_L, 2)
+coupling      = pcell("cmim", w=f"{CC_W}u", l=f"{CC_L}u")
+
 
 
 # =============================================================================
 # Rows
 # =============================================================================
 VIA1, VIA_SPACE = 0.19, 0.22
-TAP = 0.26              # Metal2 over a strip
+TAP        = 0.26       # Metal2 over a strip
+STRIP_VIAS = 2
+GATE_TAPS  = 2          # per group
 
 
 class Track:
@@ -167,26 +168,27 @@ class Track:
 
 
 class Row:
-    """One row of ABAB groups, left half: outer group p, inner group n."""
+    """One row of ABAB groups, left half: outer group p, inner group n.
 
-    def __init__(self, group, dummy, y, gate_below):
+    Gate straps run below the row, so the taps rising to the row above cross none.
+    """
+
+    def __init__(self, group, dummy, y, strap_across=False):
         self.strips, self.gates, self.width = fingers_of(group)
         self.dummy_gates = fingers_of(dummy)[1]
         self.finger = group.dbbox().height() - 2 * 0.18
         self.dummy_width = dummy.dbbox().width()
         self.y = y
         self.top = y + self.finger
-        self.gate_below = gate_below
+        self.strap_across = strap_across
 
         self.inner = -(AXIS_GAP + self.width)
         self.outer = self.inner - GROUP_GAP - self.width
         self.dummy = self.outer - DUMMY_GAP - self.dummy_width
         self.end = self.dummy - TIE_GAP - TIE
 
-        below = 0.8 if gate_below else TIE_GAP
-        above = TIE_GAP if gate_below else 0.8
-        self.tie_low = (y - below - TIE, y - below)
-        self.tie_high = (self.top + above, self.top + above + TIE)
+        self.tie_low = (y - STRAP_ROOM - TIE, y - STRAP_ROOM)
+        self.tie_high = (self.top + TIE_GAP, self.top + TIE_GAP + TIE)
         self.ring_low = sum(self.tie_low) / 2
         self.ring_high = sum(self.tie_high) / 2
 
@@ -194,25 +196,21 @@ class Row:
         place(group, self.inner, y)
         place(dummy, self.dummy, y)
 
-    # gate strap: poly across the fingers, contacted to a Metal1 strap
     def gate_strap(self, x, gates):
-        if self.gate_below:
-            poly, cont, metal = (self.y - 0.50, self.y - 0.18), (self.y - 0.43, self.y - 0.27), \
-                                (self.y - 0.48, self.y - 0.22)
-        else:
-            poly, cont, metal = (self.top + 0.18, self.top + 0.50), \
-                                (self.top + 0.27, self.top + 0.43), (self.top + 0.22, self.top + 0.48)
-        box("poly", x + gates[0] - 0.15, poly[0], x + gates[-1] + 0.15, poly[1])
+        """Poly joining the fingers below the row, contacted; returns the Metal1 strap's y."""
+        box("poly", x + gates[0] - 0.15, self.y - 0.50, x + gates[-1] + 0.15, self.y - 0.18)
         for gate in gates:
-            box("cont", x + gate - 0.08, cont[0], x + gate + 0.08, cont[1])
-        return metal
+            box("cont", x + gate - 0.08, self.y - 0.43, x + gate + 0.08, self.y - 0.27)
+        return self.y - 0.48, self.y - 0.22
 
     def strip(self, x, down, track):
-        """Via1 column on a source or drain strip, and its Metal2 tap to a track."""
-        count = int((self.finger - 0.1 + VIA_SPACE) / (VIA1 + VIA_SPACE))
+        """Via1 pair at the strip's exit end, and its Metal2 tap to a track."""
+        # Metal2 stays off the rest of the strip, so that source and drain
+        # taps do not run side by side over the fingers
+        count = STRIP_VIAS
         span = count * VIA1 + (count - 1) * VIA_SPACE
-        y0 = self.y + (self.finger - span) / 2
-        box("m1", x - 0.105, self.y, x + 0.105, self.top)
+        y0 = self.y + 0.07 if down else self.top - 0.07 - span
+        box("m1", x - 0.105, y0 - 0.05, x + 0.105, y0 + span + 0.05)
         for index in range(count):
             y = y0 + index * (VIA1 + VIA_SPACE)
             box("via1", x - VIA1 / 2, y, x + VIA1 / 2, y + VIA1)
@@ -228,17 +226,20 @@ class Row:
             centre = (low + high) / 2
             box("m1", self.end, centre - 0.15, -self.end, centre + 0.15, mirror=False)
 
-        # end and axis ties, clear of the row ties' contacts; the cascode's
-        # axis tie stops below the vcas strap, which crosses the axis
+        # end and axis ties, clear of the row ties' contacts
         low, high = self.tie_low[1] + 0.4, self.tie_high[0] - 0.4
-        axis_high = high if self.gate_below else self.top
-        place(pcell("ptap1", w=f"{TIE}u", l=f"{high - low:.3f}u"), self.end, low)
-        place(pcell("ptap1", w=f"{TIE}u", l=f"{axis_high - low:.3f}u"), -TIE / 2, low,
-              mirror=False)
+        post = pcell("ptap1", w=f"{TIE}u", l=f"{high - low:.3f}u")
+        place(post, self.end, low)
         box("m1", self.end + TIE / 2 - 0.15, self.ring_low, self.end + TIE / 2 + 0.15,
             self.ring_high)
-        axis_top = self.ring_high if self.gate_below else axis_high - 0.02
-        box("m1", -0.15, self.ring_low, 0.15, axis_top, mirror=False)
+        if not self.strap_across:
+            place(post, -TIE / 2, low, mirror=False)
+            box("m1", -0.15, self.ring_low, 0.15, self.ring_high, mirror=False)
+        else:
+            # the gate strap crosses the axis below, so this tie joins the upper ring alone
+            post = pcell("ptap1", w=f"{TIE}u", l=f"{high - self.y:.3f}u")
+            place(post, -TIE / 2, self.y, mirror=False)
+            box("m1", -0.15, self.y + 0.02, 0.15, self.ring_high, mirror=False)
 
         # dummies: gates, sources and drains all on the ring
         self.gate_strap(self.dummy, self.dummy_gates)
@@ -248,19 +249,19 @@ class Row:
 # =============================================================================
 # Placement
 # =============================================================================
-pair = Row(pair_group, pair_dummy, 0.0, gate_below=True)
-cascode_y = pair.tie_high[1] + 2 * TRACK + TRACK_GAP + 0.4 + TIE + TIE_GAP
-cascode = Row(cascode_group, cascode_dummy, cascode_y, gate_below=False)
-
 # buses, left half: the outer group's net first
+pair = Row(pair_group, pair_dummy, 0.0)
 source_p = Track(pair.tie_low[0] - 0.2 - TRACK)                 # sp
 source_n = Track(source_p.bottom - TRACK_GAP - TRACK)           # sn
 gate_p   = Track(source_n.bottom - TRACK_GAP - TRACK)           # gp
 gate_n   = Track(gate_p.bottom - TRACK_GAP - TRACK)             # gn
 drain_p  = Track(pair.tie_high[1] + 0.2)                        # dp
 drain_n  = Track(drain_p.top + TRACK_GAP)                       # dn
+
+cascode_y = drain_n.top + 0.2 + TIE + STRAP_ROOM
+cascode = Row(cascode_group, cascode_dummy, cascode_y, strap_across=True)
 out_p    = Track(cascode.tie_high[1] + 0.2)                     # outp
-out_n    = Track(out_p.top + TRACK_GAP)                         # outn
+out_n    = Track(out_p.top + OUT_GAP)                           # outn
 
 # coupling capacitors below the buses, bottom plate on the source
 ISLAND = 2.2
@@ -269,6 +270,7 @@ cap_top = gate_n.centre - ISLAND / 2 - 1.0
 cap_x = -CAP_GAP / 2 - plate.right
 place(coupling, cap_x, cap_top - plate.top)
 mim_top = cap_top - 0.6
+cap_centre = cap_x + CC_W / 2
 
 
 # =============================================================================
@@ -281,11 +283,14 @@ cascode.ties()
 for x, source, drain, gate in ((pair.outer, source_p, drain_p, gate_p),
                                (pair.inner, source_n, drain_n, gate_n)):
     strap = pair.gate_strap(x, pair.gates)
-    drains = [x + s for s in pair.strips[1::2]]
-    box("m1", x + pair.gates[0] - 0.08, strap[0], drains[-1] + 0.145, strap[1])
+    box("m1", x + pair.gates[0] - 0.08, strap[0], x + pair.gates[-1] + 0.08, strap[1])
     for index, strip in enumerate(pair.strips):
         pair.strip(x + strip, down=index % 2 == 0, track=source if index % 2 == 0 else drain)
-    for xd in drains:
+
+    # gate taps between source taps, at drain positions
+    drains = [x + s for s in pair.strips[1::2]]
+    for k in range(GATE_TAPS):
+        xd = drains[(2 * k + 1) * len(drains) // (2 * GATE_TAPS)]
         y = (strap[0] + strap[1]) / 2
         box("via1", xd - VIA1 / 2, y - VIA1 / 2, xd + VIA1 / 2, y + VIA1 / 2)
         box("m2", xd - TAP / 2, gate.land(xd, False), xd + TAP / 2, y + VIA1 / 2 + 0.05)
@@ -303,7 +308,8 @@ link = pair.end + TIE / 2
 box("m1", link - 0.15, pair.ring_high, link + 0.15, cascode.ring_low)
 
 # bottom plate: Metal4 down from sp to a Metal5 tab on the plate
-SOURCE_DROP, GATE_DROP = -20.0, -14.0
+SOURCE_DROP = cap_centre - 4.0
+GATE_DROP = cap_centre + 2.0
 source_p.reach.append(SOURCE_DROP)
 stack(SOURCE_DROP, source_p.centre, TRACK, "m3", "m4")
 box("m4", SOURCE_DROP - 0.5, cap_top + 0.05, SOURCE_DROP + 0.5, source_p.centre)
