@@ -5,11 +5,11 @@
 .subckt tw_biasgen iref gp gn icas vcas vdd vss
 
 * mirror, 1:30 to M1 and M2
-* Mb is one 1.5 um finger of M1. The replica of M3 (one thirtieth of it) holds
+* Mb is one 2 um finger of M1. The replica of M3 (one thirtieth of it) holds
 * Mb's drain where M1's drain sits, and Mb's gate is taken from the top so the
 * stack is a diode as a whole.
 XM3r iref vcas x   vss sg13_lv_nmos w=4u l=0.13u ng=2
-XMb  x    iref sb  vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+XMb  x    iref sb  vss sg13_lv_nmos w=2u l=0.26u ng=1
 
 * source degeneration, 30 times the series loss of Ls
 XRsb sb vss vss rppd w=1u l=2.35u

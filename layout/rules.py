@@ -13,6 +13,7 @@ import numpy as np
 # GDS layer and datatype of each drawing layer read
 LAYERS = {
     "activ":       (1, 0),
+    "gatpoly":     (5, 0),
     "psd":         (14, 0),
     "nsd_block":   (7, 21),
     "nwell":       (31, 0),
@@ -98,6 +99,46 @@ def flat_region(layout, top, name):
     if index is None:
         return db.Region()
     return db.Region(top.begin_shapes_rec(index)).merged()
+
+
+# =============================================================================
+# Layout against its extracted netlist
+# =============================================================================
+# The figures are the drawn core's only if this GDS is the one that was
+# extracted, so the transistor gates drawn are counted against the netlist's.
+
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+
+
+def netlist_fingers(path, cell):
+    path = Path(path)
+    if not path.is_file():
+        raise RuleError(f"netlist {path} does not exist")
+    inside, found, fingers = False, False, 0
+    for line in path.read_text(errors="replace").splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1:
+            inside = words[1] == cell
+            found = found or inside
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword.startswith("x") and any(model in words for model in MOS_MODELS):
+            settings = dict(word.lower().split("=", 1) for word in words if "=" in word)
+            try:
+                fingers += int(float(settings.get("ng", "1"))) * int(float(settings.get("m", "1")))
+            except ValueError:
+                raise RuleError(f"netlist {path}: unreadable ng or m in '{line.strip()}'") from None
+    if not found:
+        raise RuleError(f"netlist {path} holds no subcircuit {cell}")
+    return fingers
+
+
+def drawn_gates(layout, top):
+    gates = flat_region(layout, top, "activ") & flat_region(layout, top, "gatpoly")
+    return gates.count()
 
 
 # =============================================================================
@@ -225,11 +266,19 @@ def wide_space_places(metal, rules, dbu):
 # Figures
 # =============================================================================
 
-def figures(path, top_name=None):
+def figures(path, top_name=None, netlist=None):
     """Figures of one layout and a list of notes for the log."""
     layout, top = load(path, top_name)
     dbu = layout.dbu
     notes = []
+
+    values = {}
+    if netlist is not None:
+        drawn, extracted = drawn_gates(layout, top), netlist_fingers(netlist, top.name)
+        if drawn != extracted:
+            raise RuleError(f"{path} draws {drawn} transistor gates in {top.name} but {netlist} "
+                            f"holds {extracted}, so it is not the layout that was extracted")
+        values["mos_gates"] = drawn
 
     # N+ and ties as in the kit's LU.b
     activ = flat_region(layout, top, "activ")
@@ -238,7 +287,6 @@ def figures(path, top_name=None):
     nplus = (activ - psd - flat_region(layout, top, "nsd_block") - outside).merged()
     ties = ((activ & psd) - outside).merged()
 
-    values = {}
     if nplus.is_empty():
         notes.append(f"no N+ active outside NWell in {top.name}, so no part lies beyond 0 um of a tie")
         values["lu_tie_max_um"] = 0.0
@@ -262,10 +310,11 @@ def main(argv=None):
     arguments = _Parser(prog="python3 layout/rules.py")
     arguments.add_argument("gds", help="layout to measure")
     arguments.add_argument("--top", help="cell to measure (default: the single top cell)")
+    arguments.add_argument("--netlist", help="extracted netlist whose transistors the layout must draw")
 
     try:
         args = arguments.parse_args(argv)
-        values, notes = figures(args.gds, args.top)
+        values, notes = figures(args.gds, args.top, args.netlist)
         lines = []
         for name, value in values.items():
             if not math.isfinite(value):

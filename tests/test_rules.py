@@ -311,3 +311,53 @@ def test_two_top_cells(tmp_path):
 
 def test_no_argument():
     assert_failed(run_rules())
+
+
+# =============================================================================
+# Layout against its extracted netlist
+# =============================================================================
+GATPOLY = (5, 0)
+
+
+def three_gates(tmp_path):
+    shapes = merge({ACTIV: [(0, 0, 10, 1)],
+                    GATPOLY: [(x, -0.5, x + 0.13, 1.5) for x in (1, 3, 5)]},
+                   tie(0, 3, 10, 3.6))
+    return draw(tmp_path / "case.gds", shapes)
+
+
+def netlist(tmp_path, body, cell="top"):
+    path = tmp_path / "extracted.spice"
+    path.write_text(f"* extracted\n.subckt {cell} d g s vss\n{body}\n.ends\n")
+    return path
+
+
+@pytest.mark.parametrize("body", [
+    "X0 d g s vss sg13_lv_nmos w=3u l=0.13u ng=3",
+    "X0 d g s vss sg13_lv_nmos w=1u l=0.13u\nX1 s g d vss sg13_lv_nmos w=1u l=0.13u\n"
+    "X2 d g s vss sg13_lv_nmos w=1u l=0.13u",
+])
+def test_gates_agree_with_the_netlist(tmp_path, body):
+    result = run_rules(three_gates(tmp_path), "--netlist", netlist(tmp_path, body))
+    assert result.returncode == 0, result.stderr
+    assert figures(result)["mos_gates"] == 3
+
+
+@pytest.mark.parametrize("body", [
+    "X0 d g s vss sg13_lv_nmos w=2u l=0.13u ng=2",
+    "X0 d g s vss sg13_lv_nmos w=6u l=0.13u ng=6",
+    "X0 d g s vss sg13_lv_nmos w=2u l=0.13u ng=2\nR1 d s 1k",
+])
+def test_gates_differ_from_the_netlist(tmp_path, body):
+    reason = assert_failed(run_rules(three_gates(tmp_path), "--netlist", netlist(tmp_path, body)))
+    assert "not the layout that was extracted" in reason
+
+
+def test_netlist_without_the_cell(tmp_path):
+    path = netlist(tmp_path, "X0 d g s vss sg13_lv_nmos w=3u l=0.13u ng=3", cell="other")
+    assert "no subcircuit top" in assert_failed(run_rules(three_gates(tmp_path), "--netlist", path))
+
+
+def test_missing_netlist(tmp_path):
+    reason = assert_failed(run_rules(three_gates(tmp_path), "--netlist", tmp_path / "none.spice"))
+    assert "does not exist" in reason
