@@ -16,10 +16,11 @@ Xcasb  icas vcas vdd vss                  tw_casbias
 Xmode  hg swb vdd vss                     tw_mode
 
 * inductors, Q of 10
-* Ls resonates the source node and Ld the output node at 2.45 GHz
+* Ls resonates the source node and Ld the output node at 2.45 GHz, Ld with
+* the extracted core's drain capacitance and 150 fF of mixer load
 XLs_p  inp  vss   tw_ind l=14.5n
 XLs_n  inn  vss   tw_ind l=14.5n
-XLd_p  vdd  outp  tw_ind l=16n
-XLd_n  vdd  outn  tw_ind l=16n
+XLd_p  vdd  outp  tw_ind l=15.1n
+XLd_n  vdd  outn  tw_ind l=15.1n
 
 .ends tw_lna

@@ -5,19 +5,22 @@
 .subckt tw_tank outp outn swb vdd vss
 
 * tank loading
-* Sets RL,HG near 870 ohm per side with Ld's own loss (2.9 kohm) and the off
-* bank (about 6 kohm). Returned to vdd so that it damps common mode as well.
-XRq_p outp vdd vss rppd w=1u l=5.8u
-XRq_n outn vdd vss rppd w=1u l=5.8u
+* Sets RL,HG near 680 ohm per side at tt and 720 ohm at ff_cold and ss_cold,
+* with Ld's own loss and the off bank. The tank Q stays under 3 at 2.58 GHz,
+* where 120 fF of mixer load puts the peak, so flatness holds with the load
+* 20 % either side of its estimate. Returned to vdd to damp common mode too.
+XRq_p outp vdd vss rppd w=1u l=4.0u
+XRq_n outn vdd vss rppd w=1u l=4.0u
 
 * low-gain bank
-* Rlg/2 + Ron/2 of 370 ohm per side gives RL,LG = RL,HG / 3.2, a 10 dB step.
-XRlg_p outp bankp vss rppd w=2u l=2.4u
-XRlg_n outn bankn vss rppd w=2u l=2.4u
+* Rlg/2 + Ron/2 of about 290 ohm per side gives RL,LG = RL,HG / 3.35, a 10.3 dB
+* step at tt.
+XRlg_p outp bankp vss rppd w=2u l=1.85u
+XRlg_n outn bankn vss rppd w=2u l=1.85u
 
 * bank switch at the virtual ground
-* Ron*W is 2.8 kohm*um at ss 85 C and 1.08 V, so 48 um gives 59 ohm, under
-* 10 % of the 740 ohm bank. On when swb is low.
-XMsw bankp swb bankn vdd sg13_lv_pmos w=48u l=0.13u ng=24
+* Ron*W is 2.8 kohm*um at ss 85 C and 1.08 V, so 56 um gives 50 ohm, under
+* 10 % of the 580 ohm bank. On when swb is low.
+XMsw bankp swb bankn vdd sg13_lv_pmos w=56u l=0.13u ng=28
 
 .ends tw_tank
