@@ -46,7 +46,7 @@ tables:
 # each block's shortest bench at the crossings of the ranges, outside CI
 # The results table is rewritten even when a row is missed, and the exit
 # status is signoff's.
-crossings:
+crossings: layout
 	@$(SIGNOFF) run crossings/lna_crossings.toml --only spec -j 2; status=$$?; \
 	$(PYTHON) doc/crossings_table.py --update doc/crossings.rst || exit 1; \
 	$(PYTHON) doc/crossings_table.py; \

@@ -6,9 +6,9 @@ Design review of the plan
 ===========
 
 Each fault found in the plan of the amplifier is kept below with its failing
-case, its severity, the fix and the run that covers it. DR1 to DR5 and R2-1
-were found by reading the plan and working cases by hand; P1 was found by hand
-calculation while sizing the cascodes. The tt figures come from the schematic with estimated wire
+case, its severity, the fix and the run that covers it. DR1 to DR5, R2-1 and
+R3-1 to R4-2 were found by reading the plan and the built circuit and working
+cases by hand; P1 was found by hand calculation while sizing the cascodes. The tt figures come from the schematic with estimated wire
 loads, from ``signoff sim signoff/lna.toml BENCH --corner tt``; the same
 benches run at every corner in ``signoff run signoff/lna.toml``.
 
@@ -84,6 +84,66 @@ benches run at every corner in ``signoff run signoff/lna.toml``.
        the low-gain swing.
      - ac and p1db at ss_cold in ``signoff run signoff/lna.toml``.
 
+   * - R3-1
+     - The ac testbench built the high-gain and low-gain figures from two
+       instances of tw_lna, so in a mismatch run the step compared two
+       amplifiers: 9.53 to 10.91 dB (sigma 0.37 dB) over the 20 samples at tt.
+     - medium
+     - One instance, with the mode source altered between two ac analyses
+       of the same run, which keeps its mismatch sample.
+     - ac, 20 samples at tt on the extracted core: step_db 10.23 to
+       10.40 dB (sigma 0.042 dB).
+   * - R3-2, R4-1
+     - The tank's capacitance is mostly the mixer's estimated 150 fF. With
+       120 fF the peak moved to 2.61 GHz and flatness read 0.93 dB at
+       ss_cold. A fixed MIM share of the tank capacitance does not help,
+       because its own spread adds to the load's.
+     - medium, high
+     - No MIM share. The tank Q came down (Rq 4.0 um, RL,HG 720 ohm at
+       ff_cold and ss_cold, Q under 3 at 2.58 GHz), the bank and switch
+       were resized for the step, and Ld is 15.1 nH. The load is the deck
+       parameter cload, and the rows flat_hg_load and step_load hold the
+       flatness and step limits at 120 and 180 fF at every corner.
+     - ac at every corner with cload 120 and 180 fF on the extracted core:
+       flatness at most 0.70 dB (ss_cold, 180 fF), step 9.34 to 10.35 dB;
+       noise at ss_hot 2.97 dB.
+   * - R3-3
+     - Rollett K alone proves unconditional stability only with
+       abs(Delta) < 1, which the sp testbench did not print.
+     - medium
+     - measure.sp prints the least Edwards-Sinsky mu over 0.1 to 10 GHz in
+       each range, held at 1 or more by the rows mu_hg and mu_lg.
+     - sp at every corner on the extracted core: mu_hg_min 1.104
+       (ss_cold), mu_lg_min 1.276 (ss_cold). mu stays near 1.1 because the
+       100 ohm output port sees the reactive tank (abs(S22) near 0.9).
+   * - R3-4
+     - Every stability run drove the differential mode through ideal
+       baluns with floating centre taps, so the common mode of the
+       cross-coupled pair, whose Gm is (1-A)gm1, was never shown stable.
+     - medium
+     - The cm testbench kicks both inputs through 20 fF each and watches
+       the input and output common mode, and drives an equal AC current
+       into both inputs for the common-mode input impedance, in each range.
+       Rows cm_decay_hg, cm_decay_lg (at most 0.1) and cm_zin_hg,
+       cm_zin_lg (at least 0 ohm).
+     - cm at every corner on the extracted core: the deviation 4 to 5 ns
+       after the kick is about 1e-4 of the first ns's, and the least real
+       part of the common-mode input impedance is 20.8 ohm at tt, at
+       0.1 GHz.
+   * - R4-2
+     - The p1db, power and startup testbenches probed M1's drain current
+       inside the core, which extraction renumbers, so five rows would have
+       failed on the first extracted run.
+     - high
+     - M1's current is the current through Ls's series resistor plus the
+       current into the source, both outside the core. The p1db bench's
+       peak signal current is now the source current. tw_inpair and
+       tw_cascode are listed in signoff/core.toml with no layout, and their
+       wire loads went when the core was drawn.
+     - power, startup and p1db at tt on the schematic before and after the
+       change: id1_ma 1.5221 both, id1_end_ma 1.5221 both, ip1db_lg_dbm
+       -5.057 both; ipk_over_id1 0.61 (drain) and 0.58 (source current).
+
 2. Found sound
 ==============
 
@@ -91,5 +151,5 @@ The plan's S11 window, its high-gain margin, the step over the rppd spread,
 flatness at a tank Q under 5, power, the Ls loss and Rb noise terms, the PMOS
 switch at the virtual ground, the MIM bottom plate on the source side and the
 mode-change settling were found sound when the plan was read. The
-differential and common-mode damping of the cross-coupled pair is listed as
-pending until the common-mode kick runs.
+differential and common-mode damping of the cross-coupled pair, also found
+sound by reading, is shown by the sp and cm testbenches (R3-3, R3-4).

@@ -51,3 +51,127 @@ average the kit's per-instance length draw lowered sigma only to 0.39 dB, so
 the threshold term, which scales with gate area, dominates, and the split was
 not kept. The row is a stretch row and stays missed; a larger input pair or a
 longer channel is the next step, with its cost in fT and Cgs.
+
+6. Gain imbalance, three attempts
+=================================
+
+Failure 5 left the project's stretch bound on gain imbalance (0.5 dB at
+mean +- 3 sigma of 20 mismatch samples at tt) missed. The kit's mismatch model
+draws a threshold shift that scales with gate area and a length shift of 2 nm
+a device that does not, and at 0.13 um the length draw dominated. Three
+attempts changed M1 and M2, each with Mb kept as one finger of them so the
+mirror stays 1:30. They ran on a scratch copy of the schematic with the first
+cut's wire loads and the lowered-Q tank, as ``signoff sim signoff/lna.toml
+BENCH --corner C`` for ac (20 samples at tt), noise (tt, ss_hot) and sp (tt,
+ff_cold). The table below gives each run against the first cut. Area is the
+gate area of one device.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - M1, M2
+     - Cc
+     - Area (um2)
+     - Imbalance mean, sigma, 3 sigma bounds (dB)
+     - NF tt, ss_hot (dB)
+     - S11 HG tt, ff_cold (dB)
+   * - first cut
+     - 45 um, 0.13 um
+     - 1.2 pF
+     - 5.9
+     - 0.16, 0.45, -1.19 to 1.51
+     - 2.07, 2.62
+     - -18.1, -15.9
+   * - attempt 1
+     - 69 um, 0.20 um
+     - 1.2 pF
+     - 13.8
+     - 0.07, 0.26, -0.72 to 0.87
+     - 2.05, 2.63
+     - -15.6, -13.3
+   * - attempt 2a
+     - 90 um, 0.26 um
+     - 1.2 pF
+     - 23.4
+     - 0.02, 0.19, -0.56 to 0.59
+     - 2.12, 2.74
+     - -14.0, -12.2
+   * - attempt 2b (kept)
+     - 60 um, 0.26 um
+     - 1.55 pF
+     - 15.6
+     - 0.01, 0.19, -0.55 to 0.56
+     - 2.20, 2.89
+     - -17.7, -14.7
+   * - attempt 3a
+     - 75 um, 0.35 um
+     - 1.75 pF
+     - 26.3
+     - -0.02, 0.17, -0.54 to 0.50
+     - 2.33, 3.04
+     - -14.8, -13.1
+   * - attempt 3b
+     - 60 um, 0.40 um
+     - 1.75 pF
+     - 24.0
+     - -0.02, 0.16, -0.49 to 0.44
+     - 2.53, 3.34
+     - -16.7, -15.3
+   * - attempt 3c
+     - 60 um, 0.40 um
+     - 2.4 pF
+     - 24.0
+     - -0.02, 0.16, -0.49 to 0.45
+     - 2.48, 3.28
+     - -16.3, -14.7
+
+Attempt 1 kept the current density and gave a lower input resistance, so S11
+fell at ff_cold. Attempt 2b doubled the channel length with a larger Cc to
+hold A near 0.82, and kept S11 and the input resistance of the first cut for
+0.13 dB of noise figure at tt, so it is the one kept. Attempt 3 met the bound on
+these 20 samples, by 0.01 dB, at 0.4 um. It was not kept: it costs 0.7 dB of
+noise-figure margin at ss_hot and 0.4 dB at tt, its input resistance reaches
+49 ohm at ss_hot against the 50 ohm budget, and a bound met by 0.01 dB on 20
+samples is no margin. Two more runs, 75 um at 0.4 um with 2.9 pF and 90 um at
+0.3 um with 2.4 pF, gave sigma 0.17 and 0.20 dB and missed the bound. The
+stretch goal stays listed as missed. On the extracted
+core, where the kit's draw applies to each finger, the same ac run gives
+sigma 0.22 dB and bounds -0.64 and 0.68 dB (failure 5's figure for the first
+cut was 0.44 dB).
+
+7. Lower tank loss moved the peak up
+====================================
+
+Shortening Rq from 5.8 um to 4.0 um to lower the tank Q left flatness at
+120 fF of mixer load unchanged (0.92 dB at ss_cold), because the shorter rppd
+carries less capacitance and the peak moved from 2.44 to 2.51 GHz at 150 fF.
+Ld was retuned with it, so the peak sits at 2.44 GHz with 150 fF.
+
+8. Extracted core detuned the tank
+==================================
+
+With the core drawn, the high-gain peak fell from 2.44 to 2.32 GHz at tt. The
+extracted output capacitance is 104 fF a side against 77 fF on the schematic:
+about 9 fF comes from the kit's per-finger junctions in the extracted netlist
+and the rest from the drain strips beside the source strips. flat_hg_load
+reached 0.98 dB and step_load 8.39 dB at ss_cold with 180 fF (``signoff sim``
+of the ac bench on a scratch configuration with the layout key). Ld went from
+16.7 nH to 15.1 nH, which puts the extracted peak back at 2.44 GHz.
+
+9. Compression bench lost its input
+===================================
+
+When the bias probe of the p1db testbench moved off M1's internals, the n-side
+source resistor was wired to a new node with nothing behind it. inn then
+floated, no signal reached the amplifier and measure.p1db failed with "gain
+never falls 1 dB below its small-signal value". The resistor returns to inn.
+
+10. Rules bench refused by the sign-off
+=======================================
+
+The first command bench of layout/rules.py read the GDS alone, and
+``signoff run signoff/core.toml`` refused its figures because the command
+never read $SIGNOFF_NETLIST, so nothing tied them to the extracted circuit.
+The script now takes the extracted netlist and fails unless the layout draws
+exactly as many transistor gates as the netlist holds fingers.
