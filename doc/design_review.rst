@@ -8,9 +8,10 @@ Design review of the plan
 Each fault found in the plan of the amplifier is kept below with its failing
 case, its severity, the fix and the run that covers it. DR1 to DR5, R2-1 and
 R3-1 to R4-2 were found by reading the plan and the built circuit and working
-cases by hand; P1 was found by hand calculation while sizing the cascodes. The tt figures come from the schematic with estimated wire
-loads, from ``signoff sim signoff/lna.toml BENCH --corner tt``; the same
-benches run at every corner in ``signoff run signoff/lna.toml``.
+cases by hand; P1 was found by hand calculation while sizing the cascodes.
+The figures come from one ``signoff run signoff/lna.toml`` with the drawn
+core extracted and the other blocks on the schematic, unless a row says
+otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -26,42 +27,45 @@ benches run at every corner in ``signoff run signoff/lna.toml``.
        fall with rppd at bcs, so the noise figure reaches 3.8 to 4.1 dB at
        ss_hot against the 4.0 dB limit.
      - high
-     - ss_hot is the noise design point. Zin is 39.5 ohm at tt and RL,HG
-       860 ohm (budget 38 to 42 ohm and 0.8 kohm or more at ss_hot).
-     - noise at every corner: nf_hg_db = 1.95 dB at tt, 2.47 dB at ss_hot.
+     - ss_hot is the noise design point. Zin is 40.3 ohm at tt (budget 38
+       to 42 ohm). RL,HG is 676 ohm at tt and 631 ohm at ss_hot, under the
+       plan's 0.8 kohm, because R4-1's ceiling on the tank Q set it; the
+       noise figure keeps 1.0 dB of margin at ss_hot.
+     - noise at every corner: nf_hg_db = 2.26 dB at tt, 2.97 dB at ss_hot.
    * - DR2
      - At -15 dBm the 100 ohm source drives 0.84 to 0.99 mA peak into each
        half; with ID1 of 0.8 mA a half cuts off and the low-gain range is
        compressed about 1.6 dB.
      - high
      - ID1 is 1.5 mA (mirror 1:30 from 50 uA).
-     - p1db at every corner: ip1db_lg_dbm = -5.0 dBm and
-       ipk_over_id1 = 0.61 at tt.
+     - p1db at every corner: ip1db_lg_dbm = -4.57 dBm and
+       ipk_over_id1 = 0.57 at tt, -5.85 dBm at ss_cold.
    * - DR3
      - The divider overstated A, because Cgs returns to the device's own
        source, which moves in antiphase. With gm1 of 11 mS and A of 0.75, Zin
        is 52 ohm, not 45 ohm.
      - medium
      - gm1 sized from the Zin target with A = (Cc - Cgs)/(Cc + Cgs + Cpar);
-       Cc is 1.2 pF, about 30 Cgs of the 45 um device.
-     - ac: a_boost = 0.88 and zin_ohm = 39.5 at tt.
+       Cc is 1.55 pF, about 15 Cgs of the 60 um, 0.26 um device.
+     - ac: a_boost = 0.81 and zin_ohm = 40.3 at tt.
    * - DR4
      - The whole differential bank current flows through the switch, so a
        small switch moves the step to 7.4 dB (ss_hot) and 12.7 dB
        (ff_cold); a very wide one loads the high-gain tank with its drain
        capacitance.
      - medium
-     - The PMOS is 48 um (59 ohm at ss 85 C, under 10 % of the 740 ohm
+     - The PMOS is 56 um (50 ohm at ss 85 C, under 10 % of the 580 ohm
        bank), and Rq is sized with the off bank as part of the load.
-     - ac at every corner: rl_hg_ohm = 860, rl_lg_ohm = 256 and
-       step_db = 10.3 dB at tt.
+     - ac at every corner: rl_hg_ohm = 676, rl_lg_ohm = 202 and
+       step_db = 10.35 dB at tt, 10.09 to 10.35 dB over the corners.
    * - DR5
      - Mb as a plain diode sits at Vds = Vgs while M1 sits near 0.3 V, a
        15 to 33 % current error at L = 0.13 um.
      - medium
      - A one-thirtieth replica of M3 with its gate on vcas holds Mb's drain
        at M1's, and Mb's source carries thirty times Ls's series loss.
-     - power at every corner: id1_ma = 1.52 and bias_err_pct = 1.5 at tt.
+     - power at every corner: id1_ma = 1.53 and bias_err_pct = 2.1 at tt,
+       7.8 at ff_cold.
    * - R2-1
      - The bias loop has a dead state: with vcas made from icas, a copy of
        Mb's current, vcas = 0 turns the replica off, Mb gets no current and
@@ -71,9 +75,9 @@ benches run at every corner in ``signoff run signoff/lna.toml``.
      - Mb's gate is on the replica's drain (iref), the icas copy's gate is on
        iref, and vcas needs no current to exist because it hangs below vdd by
        icas times 1 kohm. A supply-ramp testbench with the reference limited
-       to vdd is a row of the project's configuration (startup_id1, at least
-       1.3 mA at every corner).
-     - startup at every corner: id1_end_ma = 1.52 at tt.
+       to vdd is the row startup of the specification's limits (at least
+       1.3 mA at every corner), which replaced the project's own row.
+     - startup at every corner: id1_end_ma = 1.53 at tt, 1.49 at ss_hot.
    * - P1
      - vcas made by a diode stack from a PMOS copy of icas needs
        vcas = V(dp) + Vgs3, about 0.3 + 0.78 V at ss -20 C and 1.08 V, which
@@ -82,8 +86,7 @@ benches run at every corner in ``signoff run signoff/lna.toml``.
      - M3 and M4 are 120 um (Vgs 0.66 V at ss -20 C) and vcas sits 59 mV
        below vdd, so dp is 0.3 V or more at 1.08 V and M3 keeps 0.35 V at
        the low-gain swing.
-     - ac and p1db at ss_cold in ``signoff run signoff/lna.toml``.
-
+     - ac and p1db at ss_cold: ip1db_lg_dbm = -5.85 dBm.
    * - R3-1
      - The ac testbench built the high-gain and low-gain figures from two
        instances of tw_lna, so in a mismatch run the step compared two

@@ -13,7 +13,8 @@ supply is 1.08 to 1.32 V over -20 to 85 C, and nothing is trimmed.
 ## 1. Block diagram
 
 The IP is the subcircuit `tw_lna` in `cells/tw_lna.sp`. The four inductors are
-lumped models with a Q of 10 and sit in the top level only.
+lumped models with a Q of 10 and sit in the top level only. The input pair,
+the cascodes and the coupling capacitors form the drawn core, `tw_core`.
 
 ```
                  vdd                         vdd
@@ -22,9 +23,9 @@ lumped models with a Q of 10 and sit in the top level only.
                   |                           |                              |
   outp <----------+--- tw_tank: Rq, Rlg/2 - PMOS switch - Rlg/2 -------------+
                   |                           |                        ----> outn
-                 M3 (vcas)                   M4 (vcas)          tw_cascode
-                  | dp                        | dn
-                 M1 (gp)                     M2 (gn)            tw_inpair
+                 M3 (vcas)                   M4 (vcas)          tw_cascode  \
+                  | dp                        | dn                           | tw_core
+                 M1 (gp)                     M2 (gn)            tw_inpair   /
                   |  Cc1: sp -> gn            |  Cc2: sn -> gp
   inp ------------+ sp                     sn +------------ inn
                  Ls+                         Ls-
@@ -47,72 +48,136 @@ The ports of `tw_lna` are listed below.
 | iref | current input | 50 uA reference sunk by the bias generator |
 | vdd, vss | supply | 1.08 to 1.32 V |
 
+The mixer input is an estimate of 150 fF from each output to vss. The tank is
+tuned with it, and the amplifier holds its flatness and step limits with the
+load anywhere from 120 to 180 fF a side (rows flat_hg_load and step_load).
+
 ## 3. Results
 
 Every row of the specification's limits and the project's own rows are listed
 below with the tt figure and the worst figure over the corners tt, ss_hot,
-ff_cold and ss_cold. The figures come from `signoff run signoff/lna.toml`,
-simulated on the schematic with estimated wire loads; no layout is drawn yet,
-so none comes from an extracted layout or the model. The verdict of that run is
-SIGNOFF OPEN, because the model row stands on the pending list.
+ff_cold and ss_cold. The figures come from one `signoff run
+signoff/lna.toml`, in which the drawn core (`tw_core`) is simulated as
+extracted from its layout with capacitance, and the tank, bias, mode buffer
+and inductors are simulated on the schematic, since only the core is drawn.
+The verdict of that run is SIGNOFF OPEN, because the model row stands on the
+pending list. The source column reads "extracted core" for every row run on
+the amplifier with the extracted core.
 
-| Row | Limit | tt | Worst corner | Met | Source |
+| Row | Limit | tt | Worst (corner) | Met | Source |
 |---|---|---|---|---|---|
-| function_tt | >= 13 dB | 26.7 | 26.7 (tt) | yes | schematic |
-| function | >= 13 dB | 26.7 | 25.4 (ss_hot) | yes | schematic |
-| gain_hg | >= 13 dB | 26.8 | 25.4 (ss_hot) | yes | schematic |
-| flat_hg | <= 1.0 dB | 0.106 | 0.14 (ss_cold) | yes | schematic |
-| s11_hg | <= -9 dB | -18.5 | -16.2 (ff_cold) | yes | schematic |
-| s11_lg | <= -9 dB | -17.5 | -15.5 (ff_cold) | yes | schematic |
-| nf_hg | <= 4.0 dB | 1.95 | 2.47 (ss_hot) | yes | schematic |
-| step | 8.5 to 11.5 dB | 10.3 | 10.3 (ss_hot) | yes | schematic |
-| ip1db_lg | >= -15 dBm | -5.06 | -6.41 (ss_cold) | yes | schematic |
-| power_hg | <= 8 mW | 3.78 | 3.78 (tt) | yes | schematic |
-| k_hg | >= 1 | 34.8 | 33.5 (ss_hot) | yes | schematic |
-| k_lg | >= 1 | 107 | 107 (tt) | yes | schematic |
+| function_tt | >= 13 dB | 24.35 | 24.35 (tt) | yes | extracted core |
+| function | >= 13 dB | 24.35 | 22.46 (ss_hot) | yes | extracted core |
+| gain_hg | >= 13 dB | 24.42 | 22.53 (ss_hot) | yes | extracted core |
+| flat_hg | <= 1.0 dB | 0.104 | 0.108 (ss_hot) | yes | extracted core |
+| s11_hg | <= -9 dB | -17.85 | -14.89 (ff_cold) | yes | extracted core |
+| s11_lg | <= -9 dB | -17.82 | -14.72 (ff_cold) | yes | extracted core |
+| nf_hg | <= 4.0 dB | 2.26 | 2.97 (ss_hot) | yes | extracted core |
+| step | 8.5 to 11.5 dB | 10.35 | 10.09 (ss_cold) | yes | extracted core |
+| ip1db_lg | >= -15 dBm | -4.57 | -5.85 (ss_cold) | yes | extracted core |
+| power_hg | <= 8 mW | 3.77 | 3.77 (tt) | yes | extracted core |
+| k_hg | >= 1 | 40.6 | 39.9 (ss_hot) | yes | extracted core |
+| k_lg | >= 1 | 100 | 96.0 (ss_cold) | yes | extracted core |
+| startup | >= 1.3 mA | 1.53 | 1.49 (ss_hot) | yes | extracted core |
 | model_gain | <= 0.5 dB | not built | | pending | |
-| nf_hg_stretch (stretch) | <= 3.3 dB | 1.95 | 1.95 (tt) | yes | schematic |
+| nf_hg_stretch (stretch) | <= 3.3 dB | 2.26 | 2.26 (tt) | yes | extracted core |
 | iip3_hg (stretch) | >= -10 dBm | not built | | pending | |
-| imbalance_hg (stretch) | -0.5 to 0.5 dB | -1.16 to 1.5 (3 sigma, 20 samples) | | no | schematic |
-| startup_id1 | >= 1.3 mA | 1.52 | 1.49 (ss_hot) | yes | schematic |
-| bias_id1 | >= 1.3 mA | 1.52 | 1.49 (ss_hot) | yes | schematic |
-| bias_err | -10 to 10 % | 1.48 | 4.91 (ff_cold) | yes | schematic |
+| imbalance_hg (stretch) | -0.5 to 0.5 dB | -0.64 to 0.68 (3 sigma, 20 samples) | | no | extracted core |
+| flat_hg_load | <= 1.0 dB at 120 and 180 fF | 0.65 | 0.70 (ss_cold, 180 fF) | yes | extracted core |
+| step_load | 8.5 to 11.5 dB at 120 and 180 fF | 9.64 to 10.33 | 9.34 (ss_cold, 180 fF) | yes | extracted core |
+| mu_hg | >= 1 | 1.110 | 1.104 (ss_cold) | yes | extracted core |
+| mu_lg | >= 1 | 1.313 | 1.276 (ss_cold) | yes | extracted core |
+| bias_id1 | >= 1.3 mA | 1.53 | 1.49 (ss_hot) | yes | extracted core |
+| bias_err | -10 to 10 % | 2.07 | 7.77 (ff_cold) | yes | extracted core |
+| cm_decay_hg | <= 0.1 | 1.1e-4 | 1.3e-4 (ff_cold) | yes | extracted core |
+| cm_decay_lg | <= 0.1 | 1.0e-4 | 1.2e-4 (ff_cold) | yes | extracted core |
+| cm_zin_hg | >= 0 ohm | 20.8 | 20.7 (ff_cold) | yes | extracted core |
+| cm_zin_lg | >= 0 ohm | 20.8 | 20.7 (ff_cold) | yes | extracted core |
 
-The least Rollett K from 0.1 to 10 GHz is 34.8 in high gain and 107 in low
-gain at tt (33.5 and 107 over the corners) for the differential mode. The
-common-mode stability runs are not built yet. The gain imbalance between the halves, a
-stretch goal of the project, misses its 0.5 dB bound: 20 mismatch samples at
-tt give 3 sigma bounds of -1.16 and 1.50 dB. Almost all of it comes from M1
-and M2: with mismatch left in those two devices alone, the same 20 samples
-give a sigma of 0.445 dB against 0.443 dB with every device. The budget figures of the same run at tt are
-a per-side input resistance of 39.5 ohm, A of 0.88, RL of 860 ohm in high gain
-and 256 ohm in low gain, a tank peak at 2.455 GHz, ID1 of 1.52 mA, and a peak
-signal current of 0.61 ID1 at -15 dBm in low gain.
+Rollett K and the Edwards-Sinsky mu are the least from 0.1 to 10 GHz for the
+differential mode. mu stays near 1.1 in high gain because the 100 ohm output
+port sees the reactive tank, whose reflection is near 0.9. The common mode is
+shown stable by a kick through 20 fF into both inputs, whose ringing 4 to 5 ns
+later is about 1e-4 of its first nanosecond, and by the common-mode input
+impedance, whose real part stays above 20 ohm from 0.1 to 10 GHz.
 
-## 4. Use
+In the same run, the 20 mismatch samples of the ac testbench at tt give a step
+of 10.23 to 10.40 dB (sigma 0.042 dB), because both ranges come from one
+amplifier. The gain imbalance between the halves, a stretch goal of the
+project, misses its 0.5 dB bound: the samples give a mean of 0.02 dB, a sigma
+of 0.22 dB and 3 sigma bounds of -0.64 and 0.68 dB. Three attempts on the
+input pair are recorded in `doc/failures.rst`, and the one kept doubled the
+channel length. The budget figures of the same run at tt are a per-side input
+resistance of 40.3 ohm, A of 0.81, RL of 676 ohm in high gain and 202 ohm in
+low gain, a tank peak at 2.436 GHz, ID1 of 1.53 mA, and a peak signal current
+of 0.57 ID1 at -15 dBm in low gain.
+
+The run also plants a designer's slip in a copy of the project
+(`tests/faults/mode_ranges_swapped.patch`: the switch-gate driver of the mode
+buffer fed from the pin, so the two ranges change places), and the step row
+catches it.
+
+Each block's shortest testbench was also run once at the crossings of the
+ranges outside the four corners, by `make crossings`. The corners and results
+are in `doc/crossings.rst`.
+
+## 4. Layout
+
+The drawn core is placed from the kit's PCells by `layout/tw_core.py` (`make
+layout` writes `build/layout/tw_core.gds`). M1 and M2 are interleaved in two
+finger groups each with shorted dummies at both ends, as are M3 and M4, and
+each row is ringed by substrate ties. The right half mirrors the left with p
+and n exchanged, so every bus pair crosses once at the axis and both halves
+are wired alike. The picture below is drawn by the same script (`make
+picture`).
+
+![Drawn core](doc/tw_core.png)
+
+The core's own configuration, `signoff/core.toml`, judges DRC, LVS and the
+C-only extraction, and holds the rows below. Its last `signoff run` ended
+SIGNOFF PASS: zero DRC errors, an LVS match, every row met and its planted
+layout fault caught.
+
+| Row | Limit | Figure | Source |
+|---|---|---|---|
+| area | | 75.5 um by 56.8 um, 4288 um2 | layout |
+| core_zin (per-side input resistance at 2.45 GHz, outputs at AC ground) | 28 to 50 ohm | 34.6 (ff_cold) to 45.5 (ss_hot) | extracted core |
+| lu_tie_max (farthest N+ active from a substrate tie) | <= 20 um | 1.7 | layout, `layout/rules.py` |
+| wide_space (places closer than the wide-line spacing) | 0 | 0 | layout, `layout/rules.py` |
+
+The kit's KLayout DRC deck, which the sign-off runs, misses cases of the
+latch-up tie distance (LU.b) and of the wide-metal spacing rules, so
+`layout/rules.py` measures both on the drawn core and fails unless the layout
+is the one that was extracted. That gap in the deck stays on the pending list.
+
+## 5. Use
 
 `make sim` runs every testbench at tt and prints the results table.
-`make test` is the test command: it runs pytest on the measurement code, then
-`signoff run` on each configuration in `signoff/`.
+`make test` is the test command: it runs pytest on the measurement code and
+the rule script, builds the layout, then runs `signoff run` on each
+configuration in `signoff/`. `make crossings` runs the crossings outside CI
+and rewrites the table in `doc/crossings.rst`.
 
 `make tables` builds the gm/ID and fT tables from ngspice sweeps
 (`sizing/gmid.py`, tables in `build/sizing/`, plot in `doc/gmid_ft.png`);
 the plot needs matplotlib, which CI does not install because no test uses it.
 
 The project needs `signoff`, the sign-off tool installed on this machine kind,
-besides ngspice and the IHP SG13G2 PDK under `$PDK_ROOT`. The last line of a
-`signoff run` gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF
-OPEN means that everything that failed is on the pending list
+besides ngspice, KLayout and the IHP SG13G2 PDK under `$PDK_ROOT`. The last
+line of a `signoff run` gives the verdict, and only SIGNOFF PASS is signed
+off. SIGNOFF OPEN means that everything that failed is on the pending list
 (`signoff/pending`), which CI prints.
 
-## 5. Files
+## 6. Files
 
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block, sizes explained beside the devices |
-| benches/ | ngspice testbenches (tran, ac, sp, noise, p1db, power, startup) and the mixer load |
+| benches/ | ngspice testbenches (tran, ac, sp, noise, p1db, power, startup, cm, core) and the mixer load |
 | measure/ | Python measurement code run after each testbench |
+| layout/ | the core's layout script and the latch-up and wide-metal measurement |
 | sizing/ | the gm/ID and fT table generator |
-| signoff/ | the sign-off configuration, the locked limits (a copy) and the pending list |
-| tests/ | pytest tests of the measurement code and the tables, with their own inputs in tests/cases/ |
-| doc/ | design review, design failures, sizing plot |
+| signoff/ | the sign-off configurations, the locked limits (a copy) and the pending list |
+| crossings/ | the configuration of the crossings run, outside CI |
+| tests/ | pytest tests with their own inputs in tests/cases/, and the planted faults in tests/faults/ |
+| doc/ | design review, design failures, crossings, sizing plot and layout picture |
