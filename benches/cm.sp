@@ -10,6 +10,8 @@ Thorn-wren common-mode kick and input impedance in both ranges
 .include cells/tw_lna.sp
 .include benches/mixer_load.sp
 
+.param cload = 150f
+
 * supply and reference
 Vdd   vdd 0 {vdd}
 Iref  vdd iref 50u
@@ -36,7 +38,7 @@ Vhg   hgsrc 0 {vdd}
 Rhg   hgsrc hg 1k
 
 Xdut  inp inn outp outn hg iref vdd 0 tw_lna
-Xload outp outn 0 mixer_load
+Xload outp outn 0 mixer_load c={cload}
 
 .options method=gear reltol=1e-4
 .control

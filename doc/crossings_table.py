@@ -36,17 +36,19 @@ def read_config(path):
 
 
 def read_values(path, corners, rows):
+    """Figures by (row, corner), each a list of (setting, value); a setting is a row's `at`."""
     path = Path(path)
     if not path.is_file():
         raise TableError(f"{path}: no such file")
     names = {row["name"] for row in rows}
-    values, netlists = {}, set()
+    values = {}
     with open(path, newline="") as handle:
         reader = csv.DictReader(handle)
         if reader.fieldnames is None or not {"row", "where", "value", "netlist"} <= set(reader.fieldnames):
             raise TableError(f"{path}: header is not row,where,value,unit,netlist")
         for line, record in enumerate(reader, 2):
-            if record["row"] not in names or record["where"] not in corners:
+            corner, _, setting = (record["where"] or "").partition(" ")
+            if record["row"] not in names or corner not in corners:
                 raise TableError(f"{path}: line {line} names {record['row']} at {record['where']}, "
                                  "which the configuration does not hold")
             try:
@@ -55,11 +57,24 @@ def read_values(path, corners, rows):
                 raise TableError(f"{path}: line {line} holds no number") from None
             if not math.isfinite(value):
                 raise TableError(f"{path}: line {line} is not finite")
-            values[record["row"], record["where"]] = value
-            netlists.add(record["netlist"])
+            values.setdefault((record["row"], corner), []).append((setting, value))
     if not values:
         raise TableError(f"{path}: holds no values")
-    return values, netlists
+    return values
+
+
+def read_source(folder):
+    """Sentence on what was simulated, from the run decks' cell netlists."""
+    decks = sorted(Path(folder).glob("*/*/cells.spice"))
+    if not decks:
+        raise TableError(f"{folder}: holds no run netlists")
+    extracted = sum("tw_core, extracted by Magic" in deck.read_text(errors="replace") for deck in decks)
+    if extracted == len(decks):
+        return ("In every run the drawn core is simulated as extracted from its layout, and "
+                "the other blocks on the schematic.")
+    if extracted == 0:
+        return "No layout is extracted in this run, so every figure is from the schematic."
+    raise TableError(f"{folder}: the core is extracted in {extracted} of {len(decks)} runs")
 
 
 # =============================================================================
@@ -85,7 +100,11 @@ def rst_table(header, lines):
     return "\n".join([rule, text(header), rule] + [text(cells) for cells in lines] + [rule])
 
 
-def tables(corners, rows, values, netlists):
+def margin(row, value):
+    return min(value - row.get("min", -math.inf), row.get("max", math.inf) - value)
+
+
+def tables(corners, rows, values, source):
     figures = []
     missed = {corner: [] for corner in corners}
     absent = {corner: 0 for corner in corners}
@@ -93,15 +112,20 @@ def tables(corners, rows, values, netlists):
         unit = f" ({row['unit']})" if row.get("unit") else ""
         cells = [row["name"] + unit, limit_text(row)]
         for corner in corners:
-            value = values.get((row["name"], corner))
-            if value is None:
+            found = values.get((row["name"], corner))
+            if not found:
                 cells.append("no figure")
                 absent[corner] += 1
-            elif meets(row, value):
-                cells.append(f"{value:.4g}")
+                continue
+
+            # the least margin over a row's settings
+            setting, value = min(found, key=lambda item: margin(row, item[1]))
+            text = f"{value:.4g}" + (f" ({setting.split('=')[-1]})" if setting else "")
+            if meets(row, value):
+                cells.append(text)
             else:
-                cells.append(f"{value:.4g} missed")
-                missed[corner].append(f"{row['name']} ({value:.4g})")
+                cells.append(f"{text} missed")
+                missed[corner].append(f"{row['name']} ({text})")
         figures.append(cells)
 
     verdicts = []
@@ -113,12 +137,9 @@ def tables(corners, rows, values, netlists):
             faults.append(f"no figure for {absent[corner]} rows")
         verdicts.append([corner, "; ".join(faults) if faults else f"all {len(rows)} rows met"])
 
-    if netlists == {"schematic"}:
-        source = "No layout is extracted in this run, so every figure is from the schematic."
-    else:
-        source = f"The figures come from the {' and '.join(sorted(netlists))} netlists."
     introduction = (f"{source} Each figure is set against the specification's limit in the "
-                    "table below, and a missed limit is marked next to its figure.")
+                    "table below, and a missed limit is marked next to its figure. A row run "
+                    "at two mixer loads shows the one nearer its limit, with that load.")
     return "\n".join([
         textwrap.fill(introduction, 78),
         "",
@@ -153,8 +174,8 @@ def main(argv=None):
 
     try:
         corners, rows = read_config(args.config)
-        values, netlists = read_values(args.values, corners, rows)
-        text = tables(corners, rows, values, netlists)
+        values = read_values(args.values, corners, rows)
+        text = tables(corners, rows, values, read_source(Path(args.values).parent))
         if args.update:
             update(args.update, text)
         else:
