@@ -5,14 +5,14 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/lna.toml
-BENCHES := tran ac sp noise p1db power startup
+BENCHES := tran ac sp noise p1db power startup cm
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 .PHONY: sim test pytest signoff tables clean layout picture crossings
 
 # every bench at tt, then the results table
-sim:
+sim: layout
 	@for bench in $(BENCHES); do \
 	  $(SIGNOFF) sim $(CONFIG) $$bench --corner tt || exit 1; \
 	done

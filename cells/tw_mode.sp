@@ -11,7 +11,7 @@ XMp1 hgb hg vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XMn1 hgb hg vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * switch-gate driver
-* Drives about 60 fF of switch gate with an edge under 100 ps
+* Drives about 75 fF of switch gate with an edge under 100 ps
 XMp2 swb hgb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 XMn2 swb hgb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 
