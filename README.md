@@ -106,7 +106,7 @@ of 10.23 to 10.40 dB (sigma 0.042 dB), because both ranges come from one
 amplifier. The gain imbalance between the halves, a stretch goal of the
 project, misses its 0.5 dB bound: the samples give a mean of 0.02 dB, a sigma
 of 0.22 dB and 3 sigma bounds of -0.64 and 0.68 dB. Three attempts on the
-input pair are recorded in `doc/failures.rst`, and the one kept doubled the
+input pair are recorded in Design failures, section 6, and the one kept doubled the
 channel length. The budget figures of the same run at tt are a per-side input
 resistance of 40.3 ohm, A of 0.81, RL of 676 ohm in high gain and 202 ohm in
 low gain, a tank peak at 2.436 GHz, ID1 of 1.53 mA, and a peak signal current
@@ -119,7 +119,7 @@ catches it.
 
 Each block's shortest testbench was also run once at the crossings of the
 ranges outside the four corners, by `make crossings`. The corners and results
-are in `doc/crossings.rst`.
+are in Thorn-wren at the crossings of the ranges, section 5.
 
 ## 4. Layout
 
@@ -156,7 +156,7 @@ is the one that was extracted. That gap in the deck stays on the pending list.
 `make test` is the test command: it runs pytest on the measurement code and
 the rule script, builds the layout, then runs `signoff run` on each
 configuration in `signoff/`. `make crossings` runs the crossings outside CI
-and rewrites the table in `doc/crossings.rst`.
+and rewrites the results table of Thorn-wren at the crossings of the ranges.
 
 `make tables` builds the gm/ID and fT tables from ngspice sweeps
 (`sizing/gmid.py`, tables in `build/sizing/`, plot in `doc/gmid_ft.png`);
