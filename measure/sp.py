@@ -134,20 +134,21 @@ def worst_return_db(freq, gamma, low=BAND[0], high=BAND[1]):
     return float(values.max())
 
 
-def least_k(freq, k, low=K_SWEEP[0], high=K_SWEEP[1], name="Rollett K"):
+def least_factor(freq, factor, name, low=K_SWEEP[0], high=K_SWEEP[1]):
+    """Least stability factor over [low, high]; the sweep must cover both ends."""
     if freq[0] > low * (1 + 1e-6) or freq[-1] < high * (1 - 1e-6):
         raise MeasureError(
             f"sweep {freq[0]:.6g} to {freq[-1]:.6g} Hz does not cover {low:.6g} to {high:.6g} Hz")
-    if not np.all(np.isfinite(k)):
-        raise MeasureError(f"{name} is not finite (S12 S21 is zero)")
-    return float(np.min(k))
+    if not np.all(np.isfinite(factor)):
+        raise MeasureError(f"{name} is not finite over the sweep")
+    return float(np.min(factor))
 
 
 def figures(name, freq, s):
     return {
         f"s11_{name}_db": worst_return_db(freq, gamma_in(s)),
-        f"k_{name}_min":  least_k(freq, rollett_k(s)),
-        f"mu_{name}_min": least_k(freq, edwards_sinsky_mu(s), name="mu"),
+        f"k_{name}_min":  least_factor(freq, rollett_k(s), "Rollett K"),
+        f"mu_{name}_min": least_factor(freq, edwards_sinsky_mu(s), "mu"),
     }
 
 

@@ -9,7 +9,7 @@ import pytest
 import skrf
 
 from measure import MeasureError
-from measure.sp import edwards_sinsky_mu, gamma_in, least_k, load, rollett_k, worst_return_db
+from measure.sp import edwards_sinsky_mu, gamma_in, least_factor, load, rollett_k, worst_return_db
 from support import assert_failed, figures as printed, run_deck, run_module
 
 FULL = np.linspace(0.1e9, 10e9, 991)
@@ -134,7 +134,7 @@ def test_least_k_at_either_end(reverse):
     k_values = np.linspace(0.8, 3.0, len(FULL))
     if reverse:
         k_values = k_values[::-1]
-    assert least_k(FULL, k_values) == pytest.approx(0.8, rel=1e-12)
+    assert least_factor(FULL, k_values, "K") == pytest.approx(0.8, rel=1e-12)
 
 
 @pytest.mark.parametrize("reverse", [False, True])
@@ -156,14 +156,14 @@ def test_worst_reflection_inside_the_band():
 
 def test_k_sweep_must_reach_both_ends():
     with pytest.raises(MeasureError, match="does not cover"):
-        least_k(FULL[FULL <= 9e9], np.full(np.sum(FULL <= 9e9), 2.0))
+        least_factor(FULL[FULL <= 9e9], np.full(np.sum(FULL <= 9e9), 2.0), "K")
     with pytest.raises(MeasureError, match="does not cover"):
-        least_k(FULL[FULL >= 0.2e9], np.full(np.sum(FULL >= 0.2e9), 2.0))
+        least_factor(FULL[FULL >= 0.2e9], np.full(np.sum(FULL >= 0.2e9), 2.0), "K")
 
 
 def test_zero_reverse_gain_gives_no_k():
     with pytest.raises(MeasureError, match="not finite"):
-        least_k(FULL, rollett_k(network(0.1, 2.0, 0.0, 0.1)))
+        least_factor(FULL, rollett_k(network(0.1, 2.0, 0.0, 0.1)), "K")
 
 
 # =============================================================================
