@@ -175,3 +175,11 @@ The first command bench of layout/rules.py read the GDS alone, and
 never read $SIGNOFF_NETLIST, so nothing tied them to the extracted circuit.
 The script now takes the extracted netlist and fails unless the layout draws
 exactly as many transistor gates as the netlist holds fingers.
+
+11. Crossings configuration judged the pending list
+===================================================
+
+The first crossings configuration was named lna.toml in its own folder. The
+sign-off tool takes a configuration's name from its file, so the pending
+list's lna rows were judged against the crossings run as well. The file is now
+crossings/lna_crossings.toml, named crossings.
