@@ -5,14 +5,14 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/lna.toml
-BENCHES := tran ac sp noise p1db power startup cm
+BENCHES := tran ac sp noise p1db power startup cm model
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: sim test pytest signoff tables clean layout picture crossings
+.PHONY: sim test pytest signoff tables clean layout picture crossings model
 
 # every bench at tt, then the results table
-sim: layout
+sim: layout model
 	@for bench in $(BENCHES); do \
 	  $(SIGNOFF) sim $(CONFIG) $$bench --corner tt || exit 1; \
 	done
@@ -25,7 +25,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # each configuration whole; a run that ends in FAIL or ERROR stops make
-signoff: layout
+signoff: layout model
 	@for config in $(CONFIGS); do \
 	  echo "== $(SIGNOFF) run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \
@@ -35,6 +35,11 @@ signoff: layout
 layout:
 	@mkdir -p build/layout
 	$(KLAYOUT) -r layout/tw_core.py -rd out=build/layout/tw_core.gds
+
+# Verilog-A model, compiled from source for the model bench
+model:
+	@mkdir -p build/model
+	openvaf model/tw_lna.va -o build/model/tw_lna.osdi
 
 picture:
 	@mkdir -p build/layout
