@@ -232,8 +232,27 @@ def one_db_level(level, gain_db, drop_db=1.0):
     return float(np.exp(x[0] + fraction * (x[1] - x[0])))
 
 
+def cubic_level(level, gain_db):
+    """Level at which a cubic would be 1 dB compressed, and whether the sweep got there.
+
+    A block that stays within 1 dB over its sweep (as a faulty one can) is
+    read from its last step by the cubic law; one that moves by less than
+    FLAT_DB shows no third-order term, and gives inf.
+    """
+    gain_db = np.asarray(gain_db, dtype=float)
+    moved = gain_db - gain_db[0]
+    if moved.min() <= -1.0:
+        return one_db_level(level, gain_db), True
+    if moved[-1] > -FLAT_DB:
+        return math.inf, False
+    return float(level[-1] * ONE_DB / (10 ** (moved[-1] / 20) - 1)), False
+
+
 # a cubic a x + b x^3 has its fundamental 1 dB down where (3/4)(b/a) A^2 is this
 ONE_DB = 10 ** (-1 / 20) - 1
+
+# compression that a sweep must show before its third-order term is read
+FLAT_DB = 0.01
 
 
 def step_tones(plot, names, step, count, periods=PERIODS, f0=F0):
@@ -291,7 +310,8 @@ def parameters(folder, cload):
     vin, iout = step_tones(steps, ("vin", "iout"), INPUT_STEP, INPUT_STEPS)
     linear = np.abs(np.interp(F0, freq, y21)) * np.abs(vin) / 2
     gain = 20 * np.log10(np.abs(iout / vin))
-    values["k3in"] = 4 / 3 * ONE_DB / one_db_level(linear ** 2, gain)
+    level, values["input_1db_in_sweep"] = cubic_level(linear ** 2, gain)
+    values["k3in"] = 4 / 3 * ONE_DB / level
 
     # output-side third order, g3out v^3 on the model's own output admittance,
     # again with the block's 1 dB compression point
@@ -303,10 +323,9 @@ def parameters(folder, cload):
     total = (values["g22"] + 1j * w * values["c22"] + 1j * w * cload
              + tank_y([values[f"{name}_hg"] for name in ("gt", "ct", "lt", "rt")], w))
     # |total + (3/4) g3out V^2| = |total| 10^(1/20) at the 1 dB level
-    level = one_db_level(side ** 2, gain)
+    level, values["output_1db_in_sweep"] = cubic_level(side ** 2, gain)
     added = math.sqrt(10 ** 0.1 * abs(total) ** 2 - total.imag ** 2) - total.real
     values["g3out"] = 4 / 3 * added / level
-    values["vout_side_1db"] = math.sqrt(level)
     return values
 
 
@@ -421,7 +440,8 @@ def parameter_figures(values):
     }
     result = {name: values[key] * factor for key, (name, factor) in scale.items()}
     result["par_en_nv"] = math.sqrt(values["en2"]) * 1e9
-    result["par_vout_side_1db_v"] = values["vout_side_1db"]
+    result["par_input_1db_in_sweep"] = float(values["input_1db_in_sweep"])
+    result["par_output_1db_in_sweep"] = float(values["output_1db_in_sweep"])
     return result
 
 

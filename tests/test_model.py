@@ -10,7 +10,8 @@ import sys
 import numpy as np
 import pytest
 
-from model.bench import (BenchError, ONE_DB, block_netlist, fit_rc, fit_tank, one_db_level,
+from model.bench import (BenchError, ONE_DB, block_netlist, cubic_level, fit_rc, fit_tank,
+                         one_db_level,
                          subckt_body)
 from support import ROOT, figures as printed
 
@@ -206,3 +207,24 @@ def test_model_gain_is_y21_over_the_output_admittance(compiled, hg, tank):
     y21 = -24e-3 + 2j * np.pi * F0 * 270e-15
     expected = 20 * np.log10(abs(y21 / side_admittance(F0, 43e-6, 104e-15, *tank)))
     assert value == pytest.approx(expected, abs=0.01)
+
+
+def test_cubic_level_within_the_sweep():
+    amplitude = 10 ** (np.arange(-30, 1, 1.0) / 20)
+    level, inside = cubic_level(amplitude ** 2, cubic_gain_db(amplitude, -0.5))
+    assert inside and level == pytest.approx(4 / 3 * ONE_DB / -0.5, rel=0.01)
+
+
+def test_cubic_level_read_from_the_last_step():
+    # the sweep stops near 0.3 dB of compression
+    amplitude = 10 ** (np.arange(-30, -9, 1.0) / 20)
+    level, inside = cubic_level(amplitude ** 2, cubic_gain_db(amplitude, -0.5))
+    assert not inside
+    # the last step's (3/4) k A^2, scaled to the 1 dB value of the same cubic
+    assert level == pytest.approx(4 / 3 * ONE_DB / -0.5, rel=0.05)
+
+
+def test_flat_sweep_has_no_third_order_term():
+    amplitude = 10 ** (np.arange(-30, -9, 1.0) / 20)
+    level, inside = cubic_level(amplitude ** 2, np.zeros(amplitude.size))
+    assert level == np.inf and not inside
