@@ -406,14 +406,12 @@ def measure(folder, header, netlist, vdd, temp, cload):
     circuit = small_signal(folder, "amplifier")
     figures = {
         "gain_err_db":     abs(model["gain_hg"] - circuit["gain_hg"]),
-        "iip3_hg_dbm":     model_iip3(folder),
         "gain_hg_db":      model["gain_hg"],
         "peak_hg_ghz":     model["peak_hg"],
         "gain_lg_db":      model["gain_lg"],
         "s11_hg_db":       model["s11_hg"],
         "s11_lg_db":       model["s11_lg"],
         "nf_hg_db":        model["nf_hg"],
-        "ip1db_lg_dbm":    model_p1db(folder),
         "gain_hg_tr_db":   circuit["gain_hg"],
         "gain_lg_tr_db":   circuit["gain_lg"],
         "s11_hg_tr_db":    circuit["s11_hg"],
@@ -421,6 +419,16 @@ def measure(folder, header, netlist, vdd, temp, cload):
         "nf_hg_tr_db":     circuit["nf_hg"],
     }
     figures.update(parameter_figures(values))
+
+    # A circuit slip can leave a large-signal figure outside its sweep. Such a
+    # figure is left out with its reason, so the rows that the slip must fail
+    # are still judged; a missing figure under a row shows as not measured.
+    for name, reader in (("iip3_hg_dbm", model_iip3), ("ip1db_lg_dbm", model_p1db)):
+        try:
+            figures[name] = reader(folder)
+        except MeasureError as error:
+            print(f"model.bench: {name} left out: {' '.join(str(error).split())}",
+                  file=sys.stderr)
     return figures
 
 
