@@ -9,7 +9,7 @@ BENCHES := tran ac sp noise p1db power startup cm model
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: sim test pytest signoff tables clean layout picture crossings model
+.PHONY: sim test pytest signoff tables clean layout picture crossings model twotone datasheet
 
 # every bench at tt, then the results table
 sim: layout model
@@ -56,6 +56,16 @@ crossings: layout
 	$(PYTHON) doc/crossings_table.py --update doc/crossings.rst || exit 1; \
 	$(PYTHON) doc/crossings_table.py; \
 	exit $$status
+
+# two-tone run of the transistors at typical, high gain, outside CI
+twotone: layout
+	$(SIGNOFF) sim records/twotone.toml twotone --corner tt
+
+# datasheet plots and tables from the last full run of signoff/lna.toml and
+# the two-tone run; needs matplotlib, which CI does not install
+datasheet:
+	$(PYTHON) doc/plots.py
+	$(PYTHON) doc/datasheet_tables.py --update doc/datasheet.rst
 
 clean:
 	rm -rf build
