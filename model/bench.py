@@ -42,16 +42,19 @@ CLOAD      = 150e-15
 INPUT_STEP   = 48 / F0
 INPUT_STEPS  = 7
 OUTPUT_STEP  = 48 / F0
-OUTPUT_STEPS = 11
+OUTPUT_STEPS = 16
 PERIODS      = 20
 P1DB_STEP    = 24 / F0
 P1DB_PERIODS = 16
 TWOTONE      = {"f1": 2.44e9, "f2": 2.46e9, "step": 60e-9, "window": 50e-9}
 
-# output drive, a side: 1 mA times 10^(dB/20), -30 to -6 dB
+# output drive, a side: 1 mA times 10^(dB/20), -30 to 0 dB
 OUTPUT_PEAK  = 1e-3
 OUTPUT_START = -30
-OUTPUT_PITCH = 3
+OUTPUT_PITCH = 2
+
+# the edge fit must follow the output block's compression this closely
+EDGE_FIT_DB = 0.05
 
 
 class BenchError(MeasureError):
@@ -255,6 +258,47 @@ ONE_DB = 10 ** (-1 / 20) - 1
 FLAT_DB = 0.01
 
 
+def softplus(x, s):
+    return np.where(x > 0, x + s * np.log1p(np.exp(-np.abs(x) / s)), s * np.log1p(np.exp(x / s)))
+
+
+ANGLES = np.linspace(0.0, 2 * np.pi, 720, endpoint=False)
+
+
+def edge_fundamental(amplitude, vedge, gedge, sedge):
+    """In-phase fundamental of the edge current for v = amplitude cos(angle)."""
+    v = amplitude * np.cos(ANGLES)
+    return 2 * np.mean(-gedge * softplus(-v - vedge, sedge) * np.cos(ANGLES))
+
+
+def edge_gain_db(amplitudes, total, vedge, gedge, sedge):
+    """Output over drive, relative to small signal, with the edge beside total."""
+    return np.array([20 * np.log10(abs(total) / abs(total + edge_fundamental(a, vedge, gedge, sedge) / a))
+                     for a in amplitudes])
+
+
+def fit_edge(amplitudes, gain_db, total):
+    """vedge, gedge and sedge that give the output block's compression."""
+    amplitudes = np.asarray(amplitudes, dtype=float)
+    moved = np.asarray(gain_db, dtype=float) - gain_db[0]
+    if moved.min() > -1.0:
+        raise BenchError(f"the output sweep never compresses by 1 dB (least {moved.min():.3f} dB)")
+
+    # start at the first step compressed by 0.1 dB
+    knee = amplitudes[np.nonzero(moved <= -0.1)[0][0]]
+    start = [0.8 * knee, abs(total), 0.1 * knee]
+
+    def error(p):
+        return edge_gain_db(amplitudes, total, *p) - moved
+
+    fit = least_squares(error, start, bounds=([0.0, 0.0, 1e-3], [2.0, 1.0, 0.5]))
+    worst = float(np.max(np.abs(fit.fun)))
+    if not fit.success or worst > EDGE_FIT_DB:
+        raise BenchError(f"no edge follows the output block within {EDGE_FIT_DB} dB "
+                         f"(worst {worst:.3f} dB)")
+    return [float(value) for value in fit.x]
+
+
 def step_tones(plot, names, step, count, periods=PERIODS, f0=F0):
     time = plot.real("time")
     windows = step_windows(time, step, periods, f0)
@@ -313,25 +357,22 @@ def parameters(folder, cload):
     level, values["input_1db_in_sweep"] = cubic_level(linear ** 2, gain)
     values["k3in"] = 4 / 3 * ONE_DB / level
 
-    # output-side third order, g3out v^3 on the model's own output admittance,
-    # again with the block's 1 dB compression point
+    # output edge, fitted to the output block's compression beside the model's
+    # own output admittance
     steps = raw(folder, "output_steps.raw")
     drive, vout = step_tones(steps, ("drive", "vout"), OUTPUT_STEP, OUTPUT_STEPS)
     side = np.abs(vout) / 2
-    gain = 20 * np.log10(side / np.abs(drive))
     w = 2 * np.pi * F0
     total = (values["g22"] + 1j * w * values["c22"] + 1j * w * cload
              + tank_y([values[f"{name}_hg"] for name in ("gt", "ct", "lt", "rt")], w))
-    # |total + (3/4) g3out V^2| = |total| 10^(1/20) at the 1 dB level
-    level, values["output_1db_in_sweep"] = cubic_level(side ** 2, gain)
-    added = math.sqrt(10 ** 0.1 * abs(total) ** 2 - total.imag ** 2) - total.real
-    values["g3out"] = 4 / 3 * added / level
+    values["vedge"], values["gedge"], values["sedge"] = fit_edge(
+        side, 20 * np.log10(side / np.abs(drive)), total)
     return values
 
 
 MODEL_KEYS = ("gin", "cin", "lin", "rin", "gm", "cm", "k3in", "g22", "c22",
               "gt_hg", "ct_hg", "lt_hg", "rt_hg", "gt_lg", "ct_lg", "lt_lg", "rt_lg",
-              "g3out", "en2")
+              "vedge", "gedge", "sedge", "en2")
 
 
 def write_model(folder, values, vdd, temp):
@@ -443,13 +484,13 @@ def parameter_figures(values):
         "lt_hg": ("par_lt_hg_nh", 1e9), "rt_hg": ("par_rt_hg_ohm", 1.0),
         "gt_lg": ("par_gt_lg_us", 1e6), "ct_lg": ("par_ct_lg_ff", 1e15),
         "lt_lg": ("par_lt_lg_nh", 1e9), "rt_lg": ("par_rt_lg_ohm", 1.0),
-        "g3out": ("par_g3out_ma_per_v3", 1e3),
+        "vedge": ("par_vedge_v", 1.0), "gedge": ("par_gedge_ms", 1e3),
+        "sedge": ("par_sedge_mv", 1e3),
         "idc": ("par_idc_ma", 1e3),
     }
     result = {name: values[key] * factor for key, (name, factor) in scale.items()}
     result["par_en_nv"] = math.sqrt(values["en2"]) * 1e9
     result["par_input_1db_in_sweep"] = float(values["input_1db_in_sweep"])
-    result["par_output_1db_in_sweep"] = float(values["output_1db_in_sweep"])
     return result
 
 

@@ -43,8 +43,11 @@ module tw_lna(inp, inn, outp, outn, hg, vdd, vss);
     parameter real lt_lg = 15e-9  from (0:inf);
     parameter real rt_lg = 0.0    from [0:inf);
 
-    // output-side third order, a conductance g3out v^3
-    parameter real g3out = 0.0;
+    // output edge: beyond vedge below vdd the cascode leaves saturation, and
+    // the output takes a conductance gedge, turned on over sedge
+    parameter real vedge = 0.4    from (0:inf);
+    parameter real gedge = 0.0    from [0:inf);
+    parameter real sedge = 0.03   from (0:inf);
 
     // input-stage noise referred to the port voltage, V^2/Hz a side
     parameter real en2  = 0.0    from [0:inf);
@@ -53,6 +56,7 @@ module tw_lna(inp, inn, outp, outn, hg, vdd, vss);
     parameter real vswing = 0.02 from (0:inf);
 
     real select, gt, ct, lt, rt;
+    real edge_p, edge_n;
     real vin_p, vin_n, vout_p, vout_n, ilin_p, ilin_n;
 
     // x (1 + k x^2), held at its peak beyond it when k is negative, so that a
@@ -70,6 +74,18 @@ module tw_lna(inp, inn, outp, outn, hg, vdd, vss);
                 else if (x < -peak)
                     cubic = -2.0 / 3.0 * peak;
             end
+        end
+    endfunction
+
+    // s ln(1 + exp(x / s)), written so that neither branch overflows
+    analog function real softplus;
+        input x, s;
+        real x, s;
+        begin
+            if (x > 0.0)
+                softplus = x + s * ln(1.0 + exp(-x / s));
+            else
+                softplus = s * ln(1.0 + exp(x / s));
         end
     endfunction
 
@@ -107,12 +123,14 @@ module tw_lna(inp, inn, outp, outn, hg, vdd, vss);
         I(inp, vss) <+ ilin_p - cubic(ilin_p, k3in);
         I(inn, vss) <+ ilin_n - cubic(ilin_n, k3in);
 
-        // output admittance, tank and output-side compression
+        // output admittance, tank and output edge
         vout_p = V(outp, vdd);
         vout_n = V(outn, vdd);
-        I(outp, vdd) <+ (g22 + gt) * vout_p + ddt((c22 + ct) * vout_p) + g3out * vout_p * vout_p * vout_p
+        edge_p = -gedge * softplus(-vout_p - vedge, sedge);
+        edge_n = -gedge * softplus(-vout_n - vedge, sedge);
+        I(outp, vdd) <+ (g22 + gt) * vout_p + ddt((c22 + ct) * vout_p) + edge_p
                         + V(ltank_p, vss) / `R_STATE;
-        I(outn, vdd) <+ (g22 + gt) * vout_n + ddt((c22 + ct) * vout_n) + g3out * vout_n * vout_n * vout_n
+        I(outn, vdd) <+ (g22 + gt) * vout_n + ddt((c22 + ct) * vout_n) + edge_n
                         + V(ltank_n, vss) / `R_STATE;
         I(ltank_p, vss) <+ (ddt(lt * V(ltank_p, vss)) + rt * V(ltank_p, vss)) / (`R_STATE * `R_STATE)
                            - vout_p / `R_STATE;

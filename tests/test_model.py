@@ -10,9 +10,8 @@ import sys
 import numpy as np
 import pytest
 
-from model.bench import (BenchError, ONE_DB, block_netlist, cubic_level, fit_rc, fit_tank,
-                         one_db_level,
-                         subckt_body)
+from model.bench import (BenchError, ONE_DB, block_netlist, cubic_level, edge_gain_db, fit_edge,
+                         fit_rc, fit_tank, one_db_level, subckt_body)
 from support import ROOT, figures as printed
 
 F0 = 2.45e9
@@ -228,3 +227,32 @@ def test_flat_sweep_has_no_third_order_term():
     amplitude = 10 ** (np.arange(-30, -9, 1.0) / 20)
     level, inside = cubic_level(amplitude ** 2, np.zeros(amplitude.size))
     assert level == np.inf and not inside
+
+
+# =============================================================================
+# Output edge
+# =============================================================================
+
+TOTAL = 1.45e-3 + 0.05e-3j
+
+
+def test_edge_fit_recovers_its_parameters():
+    amplitudes = 0.0219 * 10 ** (np.arange(16) / 10)
+    gain = edge_gain_db(amplitudes, TOTAL, 0.40, 3.9e-3, 0.037)
+    vedge, gedge, sedge = fit_edge(amplitudes, gain, TOTAL)
+    assert vedge == pytest.approx(0.40, abs=0.01)
+    assert gedge == pytest.approx(3.9e-3, rel=0.05)
+    assert sedge == pytest.approx(0.037, rel=0.1)
+
+
+def test_edge_compresses_only_past_its_knee():
+    amplitudes = np.array([0.05, 0.1, 0.2, 0.6, 0.8])
+    gain = edge_gain_db(amplitudes, TOTAL, 0.40, 3.9e-3, 0.037)
+    assert np.all(np.abs(gain[:3]) < 0.01)
+    assert gain[3] < -1.0 and gain[4] < gain[3]
+
+
+def test_edge_fit_needs_compression():
+    amplitudes = 0.0219 * 10 ** (np.arange(8) / 10)
+    with pytest.raises(BenchError, match="never compresses"):
+        fit_edge(amplitudes, np.zeros(8), TOTAL)

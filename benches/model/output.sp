@@ -32,7 +32,7 @@ Xload outp outn 0 mixer_load c={cload}
 .options method=gear reltol=1e-4
 .control
 save v(drive) v(outp) v(outn) v(dp) v(dn)
-tran 6p 215.51n 0 6p
+tran 6p 313.5n 0 6p
 let vout = v(outp) - v(outn)
 write output_steps.raw drive vout
 .endc
