@@ -183,3 +183,62 @@ The first crossings configuration was named lna.toml in its own folder. The
 sign-off tool takes a configuration's name from its file, so the pending
 list's lna rows were judged against the crossings run as well. The file is now
 crossings/lna_crossings.toml, named crossings.
+
+12. Model bench read no noise plot
+==================================
+
+The input block's testbench ran two ac analyses before its noise analysis, and
+``setplot noise1`` failed, because ngspice numbers its plots across analysis
+types (the spectra came out as noise3). The testbench now takes the plot
+before the integrated one with ``setplot previous``.
+
+13. Model tank fit found no inductance
+======================================
+
+The first fit of G + jwC + 1/(jwL) solved for C and 1/L with columns of w and
+1/w, which differ by 20 decades, and the least squares returned 1/L of about
+1e-33. The columns are now scaled to the band centre.
+
+14. Model gain peak 30 MHz low
+==============================
+
+With the tank and input fitted as lossless parallel G, C and L, the model's
+high-gain gain at 2.45 GHz agreed within 0.01 dB, but its peak sat at
+2.405 GHz against the transistors' 2.436 GHz. The tank's conductance falls
+by about 20 % from 2.0 to 2.9 GHz, because Ld's loss is in series, and a tank
+of Q near 3 peaks where that slope puts it. Each inductor branch now carries
+its series loss (fitted rt of 19.6 ohm at tt against Ld's 23.2 ohm), and the
+peak comes to 2.439 GHz.
+
+15. Model cubic turned the gain round
+=====================================
+
+The low-gain staircase on the model stopped with "timestep too small" near
++1 dBm. Past the peak of x (1 + k x^2) the model's gain changed sign and its
+input conductance went negative. The cubic is now held at its peak value
+beyond it, so a large input saturates.
+
+16. Output cubic read the intercept 11 dB low
+=============================================
+
+The first output term was a cubic conductance g3out v^3 chosen to give the
+output block's own 1 dB compression point (0.47 V a side at tt). On the model
+it gave a high-gain IIP3 of -8.0 dBm, while the two-tone run of the
+transistors at tt (``make twotone``) read +3.0 dBm where the products have a
+slope of 3. The output block is linear to 1e-3 dB up to 0.2 V a side and then
+compresses within 0.3 V, which a cubic cannot follow: matched at 1 dB, it puts
+far too much third order into small signals. The output term is now a smooth
+one-sided edge, a conductance gedge that turns on over sedge once the output
+falls vedge below vdd, fitted to the whole compression curve of the output
+block (within 0.01 dB at tt). The model's IIP3 is then +4.6 dBm at tt.
+
+17. Model bench stopped under the planted fault
+===============================================
+
+With the coupling capacitors on their own gates, the input block never
+compressed by 1 dB in its sweep, the model bench exited with an error, and
+the model's gain row was not measured, which the sign-off does not count as a
+catch. A sweep that stops short of 1 dB now gives its third-order term from
+its last step (none when it moves by less than 0.01 dB), and a large-signal
+figure of the model that falls outside its sweep is left out with its reason
+on the error stream, so the small-signal rows are still judged.
