@@ -35,7 +35,9 @@ PARAMETERS = [
     ("par_ct_lg_ff",        "Ct (LG)",    "fF"),
     ("par_lt_lg_nh",        "Lt (LG)",    "nH"),
     ("par_rt_lg_ohm",       "rt (LG)",    "ohm"),
-    ("par_g3out_ma_per_v3", "g3out",      "mA/V^3"),
+    ("par_vedge_v",         "vedge",      "V"),
+    ("par_gedge_ms",        "gedge",      "mS"),
+    ("par_sedge_mv",        "sedge",      "mV"),
     ("par_en_nv",           "en",         "nV/rtHz"),
     ("par_idc_ma",          "ID1",        "mA"),
 ]
@@ -67,8 +69,10 @@ def read_config(path=CONFIG):
     while pending:
         with open(pending.pop(), "rb") as handle:
             part = tomllib.load(handle)
+
+        # an included file's rows come first, so the specification leads
         for key in ("corner", "spec"):
-            config[key] += part.get(key, [])
+            config[key] = part.get(key, []) + config[key]
         if "include" in part:
             pending.append(ROOT / part["include"])
     corners = [corner["name"] for corner in config["corner"]]
@@ -88,7 +92,7 @@ def read_values(spec):
                 value = float(record["value"])
             except (TypeError, ValueError, KeyError):
                 raise TableError(f"{path}: line {line} holds no number") from None
-            corner = (record["where"] or "").split(" ")[0]
+            corner = re.split(r"[ ,]", record["where"] or "")[0]
             values.setdefault((record["row"], corner), []).append(value)
     if not values:
         raise TableError(f"{path}: holds no values")
@@ -157,7 +161,10 @@ def results(corners, rows, values):
                 cells.append("")
                 continue
             value = min(found, key=lambda item: margin(row, item))
-            cells.append(f"{value:.4g}")
+            if row.get("samples"):
+                cells.append(f"{min(found):.3g} to {max(found):.3g}")
+            else:
+                cells.append(f"{value:.4g}")
             if worst is None or margin(row, value) < margin(row, worst):
                 worst = value
         if worst is None:
@@ -195,7 +202,7 @@ def agreement(spec, corners):
             else:
                 theirs = printed[corner][circuit]
             ours = printed[corner][model]
-            cells.append(f"{ours:.3g}" + (f" / {theirs:.3g}" if theirs is not None else ""))
+            cells.append(f"{ours:.2f}" + (f" / {theirs:.2f}" if theirs is not None else ""))
         lines.append(cells)
     return rst_table(["Figure (model / transistors)", "Unit"] + corners, lines)
 

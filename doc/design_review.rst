@@ -7,7 +7,7 @@ Design review of the plan
 
 Each fault found in the plan of the amplifier is kept below with its failing
 case, its severity, the fix and the run that covers it. DR1 to DR5, R2-1 and
-R3-1 to R4-2 were found by reading the plan and the built circuit and working
+R3-1 to R4-5 were found by reading the plan and the built circuit and working
 cases by hand; P1 was found by hand calculation while sizing the cascodes.
 The figures come from one ``signoff run signoff/lna.toml`` with the drawn
 core extracted and the other blocks on the schematic, unless a row says
@@ -146,6 +146,48 @@ otherwise.
      - power, startup and p1db at tt on the schematic before and after the
        change: id1_ma 1.5221 both, id1_end_ma 1.5221 both, ip1db_lg_dbm
        -5.057 both; ipk_over_id1 0.61 (drain) and 0.58 (source current).
+
+   * - R4-3
+     - A model whose Gm block stops at the cascode's source and whose tank
+       holds only Ld, the bank and the mixer load leaves about 60 fF of tank
+       capacitance in neither block, so its gain at 2.45 GHz reads about
+       2 dB low.
+     - high
+     - The input block is tw_core with Ls, tw_biasgen and tw_casbias, its
+       outputs held at AC ground, and gives Y21 and Y22; the tank block is
+       tw_tank with tw_mode, Ld and the mixer load; the model adds Y22 to the
+       tank. Both blocks are cut from the top level's own instance lines.
+     - model at every corner: model_gain (the model against the transistors
+       at 2.45 GHz, high gain) 0.0016 dB at tt, 0.0049 dB at worst
+       (ss_hot); C22 is 104 fF at tt.
+   * - R4-4
+     - In high gain each output swings 21.8 times the per-side port
+       voltage, so near -19 dBm the output reaches M3's triode edge and the
+       amplifier compresses from the output, while the input stage is linear
+       to about -5 dBm. A third-order term from the input stage alone misses
+       that compression.
+     - medium
+     - The output block, tw_cascode with the tank, Ld, the mixer load and
+       the bias, is driven by ID1 plus a stepped tone at dp; the model's
+       output edge (vedge, gedge, sedge) is fitted to its compression. A
+       two-tone run of the transistors at tt is the make target
+       ``twotone``. A cubic matched to the output block's 1 dB point read
+       the intercept 11 dB low (Design failures, section 16).
+     - model at every corner and ``make twotone``: where the products have a
+       slope of 3 the high-gain IIP3 is 4.6 dBm on the model at tt (4.3 dBm
+       at worst, ff_cold) and 3.0 dBm on the extracted core at tt. Both
+       readings fall near the edge, to -7.7 dBm on the model at -22 dBm a
+       tone and -8.3 dBm on the transistors at -21 dBm.
+   * - R4-5
+     - The only model row compares the model with the transistors, which
+       share one circuit, so a circuit slip moves both and no row fails.
+     - medium
+     - Own rows on the model's own figures: model_gain_hg (at least 13 dB)
+       and model_peak_hg (2.40 to 2.50 GHz). The planted fault
+       ``tests/faults/cc_own_gate.patch`` returns each coupling capacitor
+       to its own half's gate in the schematic and the drawn core alike.
+     - faults in the same run: the patch is caught by model_gain_hg (model
+       gain 5.19 dB at tt), while model_gain still reads 0.004 dB.
 
 2. Found sound
 ==============
