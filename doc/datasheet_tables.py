@@ -4,11 +4,12 @@
 
 import argparse
 import csv
-import math
 import re
 import sys
 import tomllib
 from pathlib import Path
+
+from crossings_table import limit_text, margin, rst_table
 
 ROOT    = Path(__file__).resolve().parent.parent
 CONFIG  = ROOT / "signoff" / "lna.toml"
@@ -129,26 +130,6 @@ def read_bench(spec, bench, corner, name):
 # =============================================================================
 # Tables
 # =============================================================================
-
-def rst_table(header, lines):
-    widths = [max(len(cells[column]) for cells in [header] + lines) for column in range(len(header))]
-    rule = "  ".join("=" * width for width in widths)
-
-    def text(cells):
-        return "  ".join(cell.ljust(width) for cell, width in zip(cells, widths)).rstrip()
-    return "\n".join([rule, text(header), rule] + [text(cells) for cells in lines] + [rule])
-
-
-def limit_text(row):
-    low, high = row.get("min"), row.get("max")
-    if low is not None and high is not None:
-        return f"{low:g} to {high:g}"
-    return f"at least {low:g}" if low is not None else f"at most {high:g}"
-
-
-def margin(row, value):
-    return min(value - row.get("min", -math.inf), row.get("max", math.inf) - value)
-
 
 def results(corners, rows, values):
     lines = []
