@@ -14,10 +14,9 @@ sys.path.insert(0, str(ROOT))
 from measure import MeasureError                                      # noqa: E402
 from measure.ac import db, gain_db, ratio                             # noqa: E402
 from measure.noise import RS, noise_figure_db                         # noqa: E402
-from measure.p1db import available_dbm, step_windows                  # noqa: E402
+from measure.p1db import staircase_gain                               # noqa: E402
 from measure.rawfile import read_plot                                 # noqa: E402
 from measure.sp import BAND, edwards_sinsky_mu, gamma_in, load, rollett_k  # noqa: E402
-from measure.tone import tone                                         # noqa: E402
 from measure.twotone import intercept, step_levels                    # noqa: E402
 from model.bench import P1DB_PERIODS, P1DB_STEP, TWOTONE              # noqa: E402
 
@@ -78,13 +77,11 @@ def s_parameters(spec):
     return {mode: load(folder / f"{mode}.s2p") for mode in ("hg", "lg")}
 
 
-def staircase_gain(path, step, periods):
+def staircase(path, step, periods):
     plot = read_plot(path)
-    time = plot.real("time")
-    windows = step_windows(time, step, periods, F0)
-    source = np.array([tone(time, plot.real("emf"), F0, *span) for span in windows])
-    output = np.array([tone(time, plot.real("vout"), F0, *span) for span in windows])
-    return available_dbm(source, RS), db(output / source)
+    pin, gain, _ = staircase_gain(plot.real("time"), plot.real("emf"), plot.real("vout"),
+                                  step, periods, F0, RS)
+    return pin, gain
 
 
 def two_tone(path, step):
@@ -104,9 +101,9 @@ def read_all(spec, transistors):
         "model_ac":      model_gain(spec),
         "noise":         noise_figure(spec),
         "sp":            s_parameters(spec),
-        "p1db":          staircase_gain(run_folder(spec, "p1db") / "p1db.raw", STEP, PERIODS),
-        "model_p1db":    staircase_gain(run_folder(spec, "model") / "model_p1db.raw",
-                                        P1DB_STEP, P1DB_PERIODS),
+        "p1db":          staircase(run_folder(spec, "p1db") / "p1db.raw", STEP, PERIODS),
+        "model_p1db":    staircase(run_folder(spec, "model") / "model_p1db.raw",
+                                   P1DB_STEP, P1DB_PERIODS),
         "twotone":       two_tone(transistors, TWOTONE_STEP),
         "model_twotone": two_tone(run_folder(spec, "model") / "model_twotone.raw",
                                   TWOTONE["step"]),

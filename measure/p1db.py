@@ -8,7 +8,7 @@ import numpy as np
 
 from measure import MeasureError, command
 from measure.rawfile import read_plot
-from measure.tone import check_time, tone, window, window_mean
+from measure.tone import step_windows as stepped_windows, tone, window, window_mean
 
 F0              = 2.45e9
 STEP            = 16.326530612e-9
@@ -25,21 +25,9 @@ PEAK_SPAN_DB    = 0.5
 
 def step_windows(time, step=STEP, periods=PERIODS, f0=F0):
     """Analysis window (t0, t1) of every whole step: its last periods of f0."""
-    time = check_time(time)
-    span = periods / f0
-    if not 0 < span <= step:
+    if not 0 < periods / f0 <= step:
         raise MeasureError(f"{periods} periods do not fit in a {step:.6g} s step")
-
-    # a record that stops less than half a period short of a step's end, as a
-    # rounded stop time does, still counts that step and ends its window early
-    count = int(np.floor((time[-1] + 0.5 / f0) / step))
-    windows = []
-    for index in range(count):
-        end = min((index + 1) * step, time[-1])
-        if end - span < max(index * step, time[0]):
-            raise MeasureError(f"step {index} has no room for {periods} periods")
-        windows.append((end - span, end))
-    return windows
+    return stepped_windows(time, step, periods / f0, slack=0.5 / f0)
 
 
 def available_dbm(amplitude, rs=RS):
@@ -93,16 +81,21 @@ def peak_ratio(time, signal, bias, windows, pin, level=PEAK_AT_DBM, span=PEAK_SP
 # Figures
 # =============================================================================
 
-def figures(time, emf, vout, ibias, isig, f0=F0, step=STEP, periods=PERIODS, rs=RS):
+def staircase_gain(time, emf, vout, step=STEP, periods=PERIODS, f0=F0, rs=RS):
+    """Available input power (dBm) and gain vout / emf (dB) of every whole step."""
     windows = step_windows(time, step, periods, f0)
     source = np.array([tone(time, emf, f0, *span) for span in windows])
     output = np.array([tone(time, vout, f0, *span) for span in windows])
     if np.any(source == 0):
         raise MeasureError("a step has no source tone")
 
-    pin = available_dbm(source, rs)
     with np.errstate(divide="ignore"):
         gain = 20.0 * np.log10(np.abs(output / source))
+    return available_dbm(source, rs), gain, windows
+
+
+def figures(time, emf, vout, ibias, isig, f0=F0, step=STEP, periods=PERIODS, rs=RS):
+    pin, gain, windows = staircase_gain(time, emf, vout, step, periods, f0, rs)
     return {
         "ip1db_lg_dbm": compression_point(pin, gain),
         "ipk_over_id1": peak_ratio(time, isig, ibias, windows, pin),

@@ -69,3 +69,23 @@ def window_mean(time, signal, t0, t1):
     """Time-weighted (trapezoid) mean over [t0, t1]."""
     points, values = window(time, signal, t0, t1)
     return np.trapezoid(values, points) / (t1 - t0)
+
+
+def step_windows(time, step, window, slack=0.0):
+    """Analysis window (t0, t1) of every whole step: its last window seconds.
+
+    A record that stops up to slack short of a step's end, as a rounded stop
+    time does, still counts that step and ends its window early.
+    """
+    time = check_time(time)
+    if not 0 < window <= step:
+        raise MeasureError(f"a {window:.6g} s window does not fit in a {step:.6g} s step")
+
+    count = int(np.floor((time[-1] + slack) / step))
+    windows = []
+    for index in range(count):
+        end = min((index + 1) * step, time[-1])
+        if end - window < max(index * step, time[0]):
+            raise MeasureError(f"step {index} has no room for a {window:.6g} s window")
+        windows.append((end - window, end))
+    return windows

@@ -9,7 +9,7 @@ import numpy as np
 from measure import MeasureError, command
 from measure.p1db import available_dbm
 from measure.rawfile import read_plot
-from measure.tone import check_time, tone
+from measure.tone import step_windows, tone
 
 F1              = 2.44e9
 F2              = 2.46e9
@@ -47,24 +47,6 @@ def check_tones(f1, f2, window):
         if abs(periods - round(periods)) > 1e-6:
             raise MeasureError(f"window of {window:.6g} s holds {periods:.6g} periods of "
                                f"{frequency:.6g} Hz, not a whole number")
-
-
-def step_windows(time, step=STEP, window=WINDOW, slack=0.0):
-    """Analysis window (t0, t1) of every whole step: its last window seconds."""
-    time = check_time(time)
-    if not 0 < window <= step:
-        raise MeasureError(f"a {window:.6g} s window does not fit in a {step:.6g} s step")
-
-    # a record that stops up to slack short of a step's end, as a rounded stop
-    # time does, still counts that step and ends its window early
-    count = int(np.floor((time[-1] + slack) / step))
-    windows = []
-    for index in range(count):
-        end = min((index + 1) * step, time[-1])
-        if end - window < max(index * step, time[0]):
-            raise MeasureError(f"step {index} has no room for a {window:.6g} s window")
-        windows.append((end - window, end))
-    return windows
 
 
 def decibels(amplitude):

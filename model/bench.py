@@ -3,7 +3,6 @@
 # bench.py  model parameters from block runs, model against transistors
 # =============================================================================
 
-import argparse
 import math
 import os
 import re
@@ -18,20 +17,21 @@ from scipy.optimize import least_squares
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure import MeasureError, format_figures                      # noqa: E402
+from measure import MeasureError, command                             # noqa: E402
 from measure.ac import at, peak_ghz                                   # noqa: E402
 from measure.noise import noise_figure_db                             # noqa: E402
-from measure.p1db import available_dbm, compression_point, step_windows  # noqa: E402
+from measure.p1db import compression_point, staircase_gain, step_windows  # noqa: E402
 from measure.rawfile import read_plot                                 # noqa: E402
 from measure.sp import worst_return_db                                # noqa: E402
 from measure.tone import tone                                         # noqa: E402
+from measure.twotone import figures as twotone_figures                # noqa: E402
+from sizing.gmid import SweepError, kit_files, write_spiceinit         # noqa: E402
 
 DECKS      = ROOT / "benches" / "model"
 OSDI       = ROOT / "build" / "model" / "tw_lna.osdi"
 TOP        = ROOT / "cells" / "tw_lna.sp"
 CORE       = ROOT / "cells" / "tw_core.sp"
 LOAD       = ROOT / "benches" / "mixer_load.sp"
-KIT        = "ihp-sg13g2"
 
 F0         = 2.45e9
 FIT_BAND   = (2.30e9, 2.60e9)
@@ -55,6 +55,12 @@ OUTPUT_PITCH = 2
 
 # the edge fit must follow the output block's compression this closely
 EDGE_FIT_DB = 0.05
+
+# a cubic a x + b x^3 has its fundamental 1 dB down where (3/4)(b/a) A^2 is this
+ONE_DB = 10 ** (-1 / 20) - 1
+
+# compression that a sweep must show before its third-order term is read
+FLAT_DB = 0.01
 
 
 class BenchError(MeasureError):
@@ -114,21 +120,14 @@ def block_netlist(top_text, core_text, load_text):
 # Runs
 # =============================================================================
 
-def kit_osdi():
-    pdk_root = os.environ.get("PDK_ROOT", "")
-    folder = Path(pdk_root) / KIT / "libs.tech" / "ngspice" / "osdi"
-    files = sorted(folder.glob("*.osdi"))
-    if not pdk_root or not files:
-        raise BenchError(f"no compiled device models in {folder} (PDK_ROOT={pdk_root!r})")
-    return files
-
-
 def prepare(folder, header, netlist):
     if not OSDI.is_file():
         raise BenchError(f"{OSDI.relative_to(ROOT)} is missing: run make model first")
-    lines = ["set num_threads=1", "set ng_nomodcheck"]
-    lines += [f"osdi {path}" for path in kit_osdi() + [OSDI]]
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+    try:
+        _, kit_osdi = kit_files()
+    except SweepError as error:
+        raise BenchError(str(error)) from None
+    write_spiceinit(folder, kit_osdi + [OSDI])
 
     for source, name in ((header, "header.spice"), (netlist, "cells.spice")):
         source = Path(source)
@@ -217,22 +216,11 @@ def tank_y(parameters, w):
     return g + 1j * w * c + 1 / (r + 1j * w * l)
 
 
-def one_db_level(level, gain_db, drop_db=1.0):
-    """Level (a squared amplitude) where the gain has fallen drop_db from the first step."""
-    level = np.asarray(level, dtype=float)
-    moved = np.asarray(gain_db, dtype=float) - gain_db[0]
-    below = np.nonzero(moved <= -drop_db)[0]
-    if below.size == 0:
-        raise BenchError(f"the sweep never compresses by {drop_db} dB "
-                         f"(least gain {moved.min():.3f} dB)")
-    index = int(below[0])
-    if index == 0:
-        raise BenchError("the first step is already compressed")
-
-    # straight line in dB against log level between the two steps
-    x = np.log(level[index - 1:index + 1])
-    fraction = (-drop_db - moved[index - 1]) / (moved[index] - moved[index - 1])
-    return float(np.exp(x[0] + fraction * (x[1] - x[0])))
+def one_db_level(level, gain_db):
+    """Level (a squared amplitude) where the gain has fallen 1 dB from the first step."""
+    with np.errstate(divide="ignore"):
+        decibels = 10 * np.log10(np.asarray(level, dtype=float))
+    return float(10 ** (compression_point(decibels, gain_db, small_steps=1) / 10))
 
 
 def cubic_level(level, gain_db):
@@ -249,13 +237,6 @@ def cubic_level(level, gain_db):
     if moved[-1] > -FLAT_DB:
         return math.inf, False
     return float(level[-1] * ONE_DB / (10 ** (moved[-1] / 20) - 1)), False
-
-
-# a cubic a x + b x^3 has its fundamental 1 dB down where (3/4)(b/a) A^2 is this
-ONE_DB = 10 ** (-1 / 20) - 1
-
-# compression that a sweep must show before its third-order term is read
-FLAT_DB = 0.01
 
 
 def softplus(x, s):
@@ -312,12 +293,16 @@ def step_tones(plot, names, step, count, periods=PERIODS, f0=F0):
 # Parameters
 # =============================================================================
 
+def bias_current(folder):
+    """ID1 from the input block's operating point, the current that vop feeds."""
+    current = -float(raw(folder, "input_op.raw").real("i(vop)")[0])
+    if not current > 0:
+        raise BenchError(f"input stage draws no current ({current:.4g} A)")
+    return current
+
+
 def parameters(folder, cload):
-    values = {}
-    op = raw(folder, "input_op.raw")
-    values["idc"] = -float(op.real("i(vop)")[0])
-    if not values["idc"] > 0:
-        raise BenchError(f"input stage draws no current ({values['idc']:.4g} A)")
+    values = {"idc": bias_current(folder)}
 
     # input stage, port referred
     y1 = raw(folder, "input_y1.raw")
@@ -406,7 +391,6 @@ def small_signal(folder, prefix):
         result[f"s11_{mode}"] = worst_return_db(freq, (zin - RS) / (zin + RS))
         if mode == "hg":
             result["peak_hg"] = peak_ghz(freq, gain)
-            result["curve_hg"] = (freq, gain)
     noise = raw(folder, f"{prefix}_noise.raw")
     result["nf_hg"] = noise_figure_db(noise.scale, noise.real("inoise_spectrum"), RS)
     return result
@@ -414,15 +398,12 @@ def small_signal(folder, prefix):
 
 def model_p1db(folder):
     plot = raw(folder, "model_p1db.raw")
-    time = plot.real("time")
-    windows = step_windows(time, P1DB_STEP, P1DB_PERIODS, F0)
-    source = np.array([tone(time, plot.real("emf"), F0, *span) for span in windows])
-    output = np.array([tone(time, plot.real("vout"), F0, *span) for span in windows])
-    return compression_point(available_dbm(source, RS), 20 * np.log10(np.abs(output / source)))
+    pin, gain, _ = staircase_gain(plot.real("time"), plot.real("emf"), plot.real("vout"),
+                                  P1DB_STEP, P1DB_PERIODS, F0, RS)
+    return compression_point(pin, gain)
 
 
 def model_iip3(folder):
-    from measure.twotone import figures as twotone_figures
     plot = raw(folder, "model_twotone.raw")
     result = twotone_figures(plot.real("time"), plot.real("emf"), plot.real("vout"),
                              TWOTONE["f1"], TWOTONE["f2"], TWOTONE["step"],
@@ -433,8 +414,7 @@ def model_iip3(folder):
 def measure(folder, header, netlist, vdd, temp, cload):
     prepare(folder, header, netlist)
     run(folder, "input.sp")
-    op = raw(folder, "input_op.raw")
-    output_drive(folder, -float(op.real("i(vop)")[0]))
+    output_drive(folder, bias_current(folder))
     for deck in ("tank.sp", "output.sp", "amplifier.sp"):
         run(folder, deck)
     values = parameters(folder, cload)
@@ -505,23 +485,13 @@ def environment(name):
     return value
 
 
+def compute(folder, args):
+    return measure(folder, environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"),
+                   float(environment("SIGNOFF_VDD")), float(environment("SIGNOFF_TEMP")), CLOAD)
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m model.bench")
-    parser.add_argument("run_dir", nargs="?", help="run folder (default $SIGNOFF_DIR)")
-    args = parser.parse_args(argv)
-    try:
-        folder = Path(args.run_dir or environment("SIGNOFF_DIR"))
-        if not folder.is_dir():
-            raise BenchError(f"run folder {folder} does not exist")
-        figures = measure(folder, environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"),
-                          float(environment("SIGNOFF_VDD")), float(environment("SIGNOFF_TEMP")),
-                          CLOAD)
-        text = format_figures(figures)
-    except (ValueError, OSError) as error:
-        print(f"model.bench: {' '.join(str(error).split())}", file=sys.stderr)
-        return 1
-    sys.stdout.write(text)
-    return 0
+    return command("model.bench", compute, argv=argv)
 
 
 if __name__ == "__main__":

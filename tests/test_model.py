@@ -10,6 +10,7 @@ import sys
 import numpy as np
 import pytest
 
+from measure import MeasureError
 from model.bench import (BenchError, ONE_DB, block_netlist, cubic_level, edge_gain_db, fit_edge,
                          fit_rc, fit_tank, one_db_level, subckt_body)
 from support import ROOT, figures as printed
@@ -83,13 +84,13 @@ def test_one_db_level_scales_with_the_coefficient():
 
 def test_sweep_without_compression_fails():
     amplitude = 10 ** (np.arange(-30, -20, 1.0) / 20)
-    with pytest.raises(BenchError, match="never compresses"):
+    with pytest.raises(MeasureError, match="never falls 1 dB"):
         one_db_level(amplitude ** 2, cubic_gain_db(amplitude, -0.5))
 
 
 def test_expanding_sweep_fails():
     amplitude = 10 ** (np.arange(-30, 1, 1.0) / 20)
-    with pytest.raises(BenchError, match="never compresses"):
+    with pytest.raises(MeasureError, match="never falls 1 dB"):
         one_db_level(amplitude ** 2, cubic_gain_db(amplitude, +0.5))
 
 
