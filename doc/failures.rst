@@ -204,11 +204,12 @@ The first fit of G + jwC + 1/(jwL) solved for C and 1/L with columns of w and
 
 With the tank and input fitted as lossless parallel G, C and L, the model's
 high-gain gain at 2.45 GHz agreed within 0.01 dB, but its peak sat at
-2.405 GHz against the transistors' 2.436 GHz. The tank's conductance falls
+2.405 GHz against the transistors' 2.436 GHz (``signoff sim signoff/lna.toml
+model --corner tt``, model against the extracted core). The tank's conductance falls
 by about 20 % from 2.0 to 2.9 GHz, because Ld's loss is in series, and a tank
 of Q near 3 peaks where that slope puts it. Each inductor branch now carries
 its series loss (fitted rt of 19.6 ohm at tt against Ld's 23.2 ohm), and the
-peak comes to 2.439 GHz.
+model's peak comes to 2.439 GHz in the same run.
 
 15. Model cubic turned the gain round
 =====================================
@@ -223,22 +224,45 @@ beyond it, so a large input saturates.
 
 The first output term was a cubic conductance g3out v^3 chosen to give the
 output block's own 1 dB compression point (0.47 V a side at tt). On the model
-it gave a high-gain IIP3 of -8.0 dBm, while the two-tone run of the
-transistors at tt (``make twotone``) read +3.0 dBm where the products have a
-slope of 3. The output block is linear to 1e-3 dB up to 0.2 V a side and then
+it gave a high-gain IIP3 of -8.0 dBm (``signoff sim signoff/lna.toml model
+--corner tt``), while the two-tone run of the extracted core at tt (``make
+twotone``) read +3.0 dBm where the products have a slope of 3. The output block is linear to 1e-3 dB up to 0.2 V a side and then
 compresses within 0.3 V, which a cubic cannot follow: matched at 1 dB, it puts
 far too much third order into small signals. The output term is now a smooth
 one-sided edge, a conductance gedge that turns on over sedge once the output
 falls vedge below vdd, fitted to the whole compression curve of the output
-block (within 0.01 dB at tt). The model's IIP3 is then +4.6 dBm at tt.
+block (within 0.01 dB at tt). The model's IIP3 is then +4.6 dBm at tt in
+the same kind of run.
 
 17. Model bench stopped under the planted fault
 ===============================================
 
-With the coupling capacitors on their own gates, the input block never
-compressed by 1 dB in its sweep, the model bench exited with an error, and
+With the coupling capacitors on their own gates (the planted fault, applied
+to a scratch clone and run with ``signoff sim signoff/lna.toml model --corner
+tt``), the input block never compressed by 1 dB in its sweep, the model bench exited with an error, and
 the model's gain row was not measured, which the sign-off does not count as a
 catch. A sweep that stops short of 1 dB now gives its third-order term from
 its last step (none when it moves by less than 0.01 dB), and a large-signal
 figure of the model that falls outside its sweep is left out with its reason
 on the error stream, so the small-signal rows are still judged.
+
+18. Model two-tone stopped at its first step
+============================================
+
+The first two-tone deck of the model set reltol to 1e-6, abstol to 1e-15 and
+vntol to 1e-9 so that the third-order products would sit far above the
+numerical floor. ngspice stopped at 25 fs with "timestep too small" on the
+supply branch. With reltol at 1e-5 and the default absolute tolerances the
+run completes, and the products at the lowest step still lie more than
+150 dB above the floor that measure.twotone works out from the source.
+
+19. Model bench halved the input impedance
+==========================================
+
+The first model bench took the input impedance as the differential input
+voltage over iin, the difference of the two pin currents, which is twice the
+loop current. Both the model's and the transistors' S11 then read about
+-7.2 dB at tt, against -17.85 dB from the sp testbench. The impedance is now
+twice that ratio, and the transistors' figure agrees with the sp testbench's
+(-17.85 dB at tt).
+

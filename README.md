@@ -168,11 +168,12 @@ The model bench (`model/bench.py`, the command bench model of
 through the sign-off's corner header and extracted netlist: the input stage
 with its outputs held at AC ground, the tank with Ld and the mixer load in
 each range, and the cascodes with the tank driven by a current at dp. It then
-runs the model and the transistor amplifier side by side. Agreement on
-high-gain gain at 2.45 GHz is within 0.005 dB at every corner. The model's
+runs the model and the transistor amplifier side by side. In the sign-off
+run of section 3, the model agrees with the extracted-core amplifier on
+high-gain gain at 2.45 GHz within 0.005 dB at every corner, and its
 high-gain IIP3, read on its two-tone output where the products have a slope
-of 3, is 4.6 dBm at tt; the two-tone run of the extracted core at tt (`make
-twotone`, outside CI) reads 3.0 dBm. The equations, the parameters at every
+of 3, is 4.6 dBm at tt (model). The two-tone run of the extracted core at tt
+(`make twotone`, outside CI) reads 3.0 dBm. The equations, the parameters at every
 corner and the model's S11, noise figure and low-gain P1dB against the
 transistors are in the datasheet, section 9.
 
