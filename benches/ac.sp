@@ -9,15 +9,17 @@ Thorn-wren small-signal gain in both ranges
 .include benches/mixer_load.sp
 
 .param cload = 150f
+.param ldtol = 1
+.param iref_dc = 50u
 
 * supply and reference
 Vdd   vdd 0 {vdd}
-Iref  vdd iref 50u
+Iref  vdd iref {iref_dc}
 
 * floating 100 ohm source, noiseless halves
-Vemf  ep en dc 0 ac 1
-Rsp   ep sp 50 noisy=0
-Rsn   en sn 50 noisy=0
+Vemf  emfp emfn dc 0 ac 1
+Rsp   emfp sp 50 noisy=0
+Rsn   emfn sn 50 noisy=0
 Vip   sp inp 0
 Vin   sn inn 0
 
@@ -25,7 +27,11 @@ Vin   sn inn 0
 Vhg   hgsrc 0 {vdd}
 Rhg   hgsrc hg 1k
 
-Xdut  inp inn outp outn hg iref vdd 0 tw_lna
+* enable pin high through its source resistance
+Ven   ensrc 0 {vdd}
+Ren   ensrc en 1k
+
+Xdut  inp inn outp outn hg en iref vdd 0 tw_lna ldtol={ldtol}
 Xload outp outn 0 mixer_load c={cload}
 
 .control

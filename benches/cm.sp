@@ -11,15 +11,16 @@ Thorn-wren common-mode kick and input impedance in both ranges
 .include benches/mixer_load.sp
 
 .param cload = 150f
+.param iref_dc = 50u
 
 * supply and reference
 Vdd   vdd 0 {vdd}
-Iref  vdd iref 50u
+Iref  vdd iref {iref_dc}
 
 * floating 100 ohm source, noiseless halves, idle
-Vemf  ep en dc 0
-Rsp   ep inp 50 noisy=0
-Rsn   en inn 50 noisy=0
+Vemf  emfp emfn dc 0
+Rsp   emfp inp 50 noisy=0
+Rsn   emfn inn 50 noisy=0
 
 * common-mode kick, 50 ps edge at 5 ns
 Vkick kick 0 pulse(0 0.5 5n 50p 50p 1 2)
@@ -37,7 +38,11 @@ Van   an inn 0
 Vhg   hgsrc 0 {vdd}
 Rhg   hgsrc hg 1k
 
-Xdut  inp inn outp outn hg iref vdd 0 tw_lna
+* enable pin high through its source resistance
+Ven   ensrc 0 {vdd}
+Ren   ensrc en 1k
+
+Xdut  inp inn outp outn hg en iref vdd 0 tw_lna
 Xload outp outn 0 mixer_load c={cload}
 
 .options method=gear reltol=1e-4

@@ -9,21 +9,26 @@ Thorn-wren noise figure, high gain
 .include benches/mixer_load.sp
 
 .param cload = 150f
+.param iref_dc = 50u
 
 * supply and reference
 Vdd   vdd 0 {vdd}
-Iref  vdd iref 50u
+Iref  vdd iref {iref_dc}
 
 * floating 100 ohm source
-Vemf  ep en dc 0 ac 1
-Rsp   ep inp 50 noisy=0
-Rsn   en inn 50 noisy=0
+Vemf  emfp emfn dc 0 ac 1
+Rsp   emfp inp 50 noisy=0
+Rsn   emfn inn 50 noisy=0
 
 * mode pin high
 Vhg   hgsrc 0 {vdd}
 Rhg   hgsrc hg 1k
 
-Xdut  inp inn outp outn hg iref vdd 0 tw_lna
+* enable pin high through its source resistance
+Ven   ensrc 0 {vdd}
+Ren   ensrc en 1k
+
+Xdut  inp inn outp outn hg en iref vdd 0 tw_lna
 Xload outp outn 0 mixer_load c={cload}
 
 .control

@@ -9,6 +9,7 @@ Thorn-wren input compression, low gain
 .include benches/mixer_load.sp
 
 .param cload = 150f
+.param iref_dc = 50u
 
 .param f0 = 2.45e9
 .param tstep = {48/f0}
@@ -18,28 +19,32 @@ Thorn-wren input compression, low gain
 
 * supply and reference
 Vdd   vdd 0 {vdd}
-Iref  vdd iref 50u
+Iref  vdd iref {iref_dc}
 
 * floating 100 ohm source, stepped amplitude
-Bemf  ep en v = emf0 * pow(10, (pstart + floor(time / tstep)) / 20) * sin(2 * pi * f0 * time)
-Rsp   ep sp 50 noisy=0
-Rsn   en inn 50 noisy=0
+Bemf  emfp emfn v = emf0 * pow(10, (pstart + floor(time / tstep)) / 20) * sin(2 * pi * f0 * time)
+Rsp   emfp sp 50 noisy=0
+Rsn   emfn inn 50 noisy=0
 Vip   sp inp 0
 
 * mode pin low through 1 kohm
 Vhg   hgsrc 0 0
 Rhg   hgsrc hg 1k
 
-Xdut  inp inn outp outn hg iref vdd 0 tw_lna
+* enable pin high through its source resistance
+Ven   ensrc 0 {vdd}
+Ren   ensrc en 1k
+
+Xdut  inp inn outp outn hg en iref vdd 0 tw_lna
 Xload outp outn 0 mixer_load c={cload}
 
 .options method=gear reltol=1e-4
 .control
 * M1's current leaves its source through Ls (its mean) and the source
 * (the signal), so both are probed outside the drawn core.
-save v(ep) v(en) v(inp) v(inn) v(outp) v(outn) i(vip) @r.xdut.xls_p.r1[i]
+save v(emfp) v(emfn) v(inp) v(inn) v(outp) v(outn) i(vip) @r.xdut.xls_p.r1[i]
 tran 6p 646.54n 0 6p
-let emf = v(ep) - v(en)
+let emf = v(emfp) - v(emfn)
 let vin = v(inp) - v(inn)
 let vout = v(outp) - v(outn)
 let isig = i(vip)

@@ -7,10 +7,11 @@ Thorn-wren supply power, high gain, no input
 .include benches/mixer_load.sp
 
 .param cload = 150f
+.param iref_dc = 50u
 
 * supply and reference
 Vdd  vdd 0 {vdd}
-Iref vdd iref 50u
+Iref vdd iref {iref_dc}
 
 * source, 100 ohm differential, floating, noiseless and idle
 Vsrc inp src 0
@@ -20,7 +21,11 @@ Rsrc src inn 100 noisy=0
 Vhg  hgsrc 0 {vdd}
 Rhg  hgsrc hg 1k
 
-Xdut  inp inn outp outn hg iref vdd 0 tw_lna
+* enable pin high through its source resistance
+Ven  ensrc 0 {vdd}
+Ren  ensrc en 1k
+
+Xdut  inp inn outp outn hg en iref vdd 0 tw_lna
 Xload outp outn 0 mixer_load c={cload}
 
 .options method=gear reltol=1e-4

@@ -10,10 +10,11 @@ Thorn-wren S-parameters and stability in both ranges
 .include benches/mixer_load.sp
 
 .param cload = 150f
+.param iref_dc = 50u
 
 * supply and reference
 Vdd   vdd 0 {vdd}
-Iref  vdd iref 50u
+Iref  vdd iref {iref_dc}
 
 * port 1, 100 ohm differential, into inp and inn
 Vp1   p1 0 dc 0 ac 1 portnum 1 z0 100
@@ -37,7 +38,11 @@ Rc2   c2 0 1G noisy=0
 Vhg   hgsrc 0 {vdd}
 Rhg   hgsrc hg 1k
 
-Xdut  inp inn outp outn hg iref vdd 0 tw_lna
+* enable pin high through its source resistance
+Ven   ensrc 0 {vdd}
+Ren   ensrc en 1k
+
+Xdut  inp inn outp outn hg en iref vdd 0 tw_lna
 Xload outp outn 0 mixer_load c={cload}
 
 .control

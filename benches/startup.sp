@@ -10,12 +10,13 @@ Thorn-wren bias start-up from a supply ramp
 .include benches/mixer_load.sp
 
 .param cload = 150f
+.param iref_dc = 50u
 
 * supply ramp, 0 to vdd in 2 us
 Vdd   vdd 0 pwl(0 0 2u {vdd})
 
 * reference with 50 mV of compliance below vdd
-Biref vdd iref i = 50u * tanh(max(v(vdd) - v(iref), 0) / 50m)
+Biref vdd iref i = iref_dc * tanh(max(v(vdd) - v(iref), 0) / 50m)
 
 * floating 100 ohm source, idle
 Vsrc  inp src 0
@@ -24,7 +25,10 @@ Rsrc  src inn 100 noisy=0
 * mode pin tied high through 1 kohm
 Rhg   vdd hg 1k
 
-Xdut  inp inn outp outn hg iref vdd 0 tw_lna
+* enable tied high through 1 kohm
+Ren   vdd en 1k
+
+Xdut  inp inn outp outn hg en iref vdd 0 tw_lna
 Xload outp outn 0 mixer_load c={cload}
 
 .options method=gear reltol=1e-4

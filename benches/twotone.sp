@@ -10,6 +10,7 @@ Thorn-wren two-tone intermodulation, high gain
 .include benches/mixer_load.sp
 
 .param cload = 150f
+.param iref_dc = 50u
 
 .param f1 = 2.44e9
 .param f2 = 2.46e9
@@ -21,25 +22,29 @@ Thorn-wren two-tone intermodulation, high gain
 
 * supply and reference
 Vdd   vdd 0 {vdd}
-Iref  vdd iref 50u
+Iref  vdd iref {iref_dc}
 
 * floating 100 ohm source, two equal tones
-Bemf  ep en v = emf0 * pow(10, (pstart + pstep * floor(time / tstep)) / 20) * (cos(2 * pi * f1 * time) + cos(2 * pi * f2 * time))
-Rsp   ep inp 50 noisy=0
-Rsn   en inn 50 noisy=0
+Bemf  emfp emfn v = emf0 * pow(10, (pstart + pstep * floor(time / tstep)) / 20) * (cos(2 * pi * f1 * time) + cos(2 * pi * f2 * time))
+Rsp   emfp inp 50 noisy=0
+Rsn   emfn inn 50 noisy=0
 
 * mode pin high
 Vhg   hgsrc 0 {vdd}
 Rhg   hgsrc hg 1k
 
-Xdut  inp inn outp outn hg iref vdd 0 tw_lna
+* enable pin high through its source resistance
+Ven   ensrc 0 {vdd}
+Ren   ensrc en 1k
+
+Xdut  inp inn outp outn hg en iref vdd 0 tw_lna
 Xload outp outn 0 mixer_load c={cload}
 
 .options method=gear reltol=1e-5
 .control
-save v(ep) v(en) v(outp) v(outn)
+save v(emfp) v(emfn) v(outp) v(outn)
 tran 4p 490n 0 4p
-let emf = v(ep) - v(en)
+let emf = v(emfp) - v(emfn)
 let vout = v(outp) - v(outn)
 write twotone.raw emf vout
 .endc

@@ -21,10 +21,10 @@ Vdd   vdd 0 {vdd}
 Iref  vdd iref 50u
 
 * floating 100 ohm source: small-signal part and stepped tone in series
-Vemf  ep mid dc 0 ac 1
-Bemf  mid en v = emf0 * pow(10, (pstart + pstep * floor(time / tstep)) / 20) * sin(2 * pi * f0 * time)
-Rsp   ep sp 50 noisy=0
-Rsn   en sn 50 noisy=0
+Vemf  emfp mid dc 0 ac 1
+Bemf  mid emfn v = emf0 * pow(10, (pstart + pstep * floor(time / tstep)) / 20) * sin(2 * pi * f0 * time)
+Rsp   emfp sp 50 noisy=0
+Rsn   emfn sn 50 noisy=0
 Vip   sp inp 0
 Vin   sn inn 0
 
@@ -36,7 +36,13 @@ Von   outn vdd dc 0 ac 0
 Hop   iop 0 Vop 1
 Hon   ion 0 Von 1
 
-Xdut  inp inn outp outn iref vdd 0 tw_input
+* mode and enable pins high through their source resistance
+Vhg   hgsrc 0 {vdd}
+Rhg   hgsrc hg 1k
+Ven   ensrc 0 {vdd}
+Ren   ensrc en 1k
+
+Xdut  inp inn outp outn hg en iref vdd 0 tw_input
 
 .options method=gear reltol=1e-4
 .control
@@ -69,9 +75,9 @@ setplot previous
 write input_noise.raw onoise_spectrum
 
 * amplitude steps, -30 to -6 dBm
-save v(ep) v(en) v(inp) v(inn) i(vip) i(vin) i(vop) i(von)
+save v(emfp) v(emfn) v(inp) v(inn) i(vip) i(vin) i(vop) i(von)
 tran 6p 137.15n 0 6p
-let emf = v(ep) - v(en)
+let emf = v(emfp) - v(emfn)
 let vin = v(inp) - v(inn)
 let iin = i(vip) - i(vin)
 let iout = -(i(vop) - i(von))

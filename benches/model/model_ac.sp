@@ -11,9 +11,9 @@ Thorn-wren model bench: the Verilog-A model in small signal
 Vdd   vdd 0 {vdd}
 
 * floating 100 ohm source, noiseless halves
-Vemf  ep en dc 0 ac 1
-Rsp   ep sp 50 noisy=0
-Rsn   en sn 50 noisy=0
+Vemf  emfp emfn dc 0 ac 1
+Rsp   emfp sp 50 noisy=0
+Rsn   emfn sn 50 noisy=0
 Vip   sp inp 0
 Vin   sn inn 0
 

@@ -17,9 +17,9 @@ Thorn-wren model bench: the Verilog-A model, low-gain compression
 Vdd   vdd 0 {vdd}
 
 * floating 100 ohm source, stepped amplitude
-Bemf  ep en v = emf0 * pow(10, (pstart + floor(time / tstep)) / 20) * sin(2 * pi * f0 * time)
-Rsp   ep inp 50 noisy=0
-Rsn   en inn 50 noisy=0
+Bemf  emfp emfn v = emf0 * pow(10, (pstart + floor(time / tstep)) / 20) * sin(2 * pi * f0 * time)
+Rsp   emfp inp 50 noisy=0
+Rsn   emfn inn 50 noisy=0
 
 * mode pin low
 Vhg   hgsrc 0 0
@@ -31,7 +31,7 @@ Xload outp outn 0 mixer_load c={cload}
 .options reltol=1e-5
 .control
 tran 4p 323.27n 0 4p
-let emf = v(ep) - v(en)
+let emf = v(emfp) - v(emfn)
 let vout = v(outp) - v(outn)
 write model_p1db.raw emf vout
 .endc

@@ -21,9 +21,9 @@ Thorn-wren model bench: the Verilog-A model with two tones
 Vdd   vdd 0 {vdd}
 
 * floating 100 ohm source, two equal tones
-Bemf  ep en v = emf0 * pow(10, (pstart + pstep * floor(time / tstep)) / 20) * (cos(2 * pi * f1 * time) + cos(2 * pi * f2 * time))
-Rsp   ep inp 50 noisy=0
-Rsn   en inn 50 noisy=0
+Bemf  emfp emfn v = emf0 * pow(10, (pstart + pstep * floor(time / tstep)) / 20) * (cos(2 * pi * f1 * time) + cos(2 * pi * f2 * time))
+Rsp   emfp inp 50 noisy=0
+Rsn   emfn inn 50 noisy=0
 
 * mode pin high
 Vhg   hgsrc 0 {vdd}
@@ -35,7 +35,7 @@ Xload outp outn 0 mixer_load c={cload}
 .options reltol=1e-5
 .control
 tran 2p 480n 0 2p
-let emf = v(ep) - v(en)
+let emf = v(emfp) - v(emfn)
 let vout = v(outp) - v(outn)
 write model_twotone.raw emf vout
 .endc

@@ -21,12 +21,16 @@ Iref  vdd iref 50u
 Vhg   hgsrc 0 {vdd}
 Rhg   hgsrc hg 1k
 
+* enable pin high through its source resistance
+Ven   ensrc 0 {vdd}
+Ren   ensrc en 1k
+
 * tone current a side, in amperes as volts
 Bdrive drive 0 v = ipeak0 * pow(10, (pstart + pstep * floor(time / tstep)) / 20) * sin(2 * pi * f0 * time)
 Bdp   dp 0 i = idc + v(drive)
 Bdn   dn 0 i = idc - v(drive)
 
-Xdut  dp dn outp outn hg iref vdd 0 tw_output
+Xdut  dp dn outp outn hg en iref vdd 0 tw_output
 Xload outp outn 0 mixer_load c={cload}
 
 .options method=gear reltol=1e-4

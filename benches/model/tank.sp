@@ -15,11 +15,15 @@ Vdd   vdd 0 {vdd}
 Vhg   hgsrc 0 {vdd}
 Rhg   hgsrc hg 1k
 
+* enable pin high through its source resistance
+Ven   ensrc 0 {vdd}
+Ren   ensrc en 1k
+
 * outputs driven differentially about vdd
 Vop   outp vdd dc 0 ac 0.5
 Von   outn vdd dc 0 ac -0.5
 
-Xdut  outp outn hg vdd 0 tw_load
+Xdut  outp outn hg en vdd 0 tw_load
 Xload outp outn 0 mixer_load c={cload}
 
 .control
