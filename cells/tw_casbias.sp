@@ -4,6 +4,8 @@
 * vcas hangs about 60 mV below vdd. M3's Vgs is 0.66 V at ss -20 C, so a gate any
 * lower would leave dp under 0.3 V at 1.08 V. Because vcas needs no current to
 * exist, the loop through the M3 replica in tw_biasgen cannot rest at zero.
+* It needs no power-down device: with the icas copy off, Rc holds vcas at vdd
+* and no current flows.
 
 .subckt tw_casbias icas vcas vdd vss
 
@@ -15,5 +17,10 @@ XRf vcas icas vss rppd w=1u l=7.5u
 
 * decoupling, 30 ohm at 2.45 GHz
 XCdec vcas vss cap_cmim w=38u l=38u
+
+* wire loads before layout
+* 10 fF on each node; the MIM's bottom plate is on vss
+Cw_vcas vcas vss 10f
+Cw_icas icas vss 10f
 
 .ends tw_casbias
