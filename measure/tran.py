@@ -8,11 +8,13 @@ import numpy as np
 
 from measure import MeasureError, command
 from measure.rawfile import read_plot
-from measure.tone import check_time, tone
+from measure.tone import check_time, tone, window_mean
 
 F0          = 2.45e9
 PERIODS     = 20
 GUARD       = 1e-9
+KICK_SPAN   = 5e-9
+KICK_TAIL   = 0.1
 
 
 def rising_edge(time, mode):
@@ -41,7 +43,26 @@ def gain_db(time, vin, vout, f0, t0, t1):
     return float(20.0 * np.log10(abs(output / source)))
 
 
-def figures(time, vin, vout, mode, f0=F0, periods=PERIODS, guard=GUARD):
+def common_mode_kick(time, vcm, edge, reference_start, reference_end, span=KICK_SPAN,
+                     tail=KICK_TAIL):
+    """Peak output common-mode step after the edge, and how long it lasts.
+
+    The deviation is taken from the mean before the edge; the duration runs
+    from the edge to the last time the deviation exceeds tail of its peak.
+    """
+    vcm = np.asarray(vcm, dtype=float)
+    after = (time >= edge) & (time <= edge + span)
+    if not after.any():
+        raise MeasureError("no common-mode samples after the mode edge")
+    deviation = vcm[after] - window_mean(time, vcm, reference_start, reference_end)
+    peak = float(np.max(np.abs(deviation)))
+    if peak == 0:
+        return 0.0, 0.0
+    last = time[after][np.nonzero(np.abs(deviation) > tail * peak)[0][-1]]
+    return peak, float(last - edge)
+
+
+def figures(time, vin, vout, mode, vcm, f0=F0, periods=PERIODS, guard=GUARD):
     time = check_time(time)
     edge = rising_edge(time, mode)
     span = periods / f0
@@ -53,9 +74,12 @@ def figures(time, vin, vout, mode, f0=F0, periods=PERIODS, guard=GUARD):
     if high_end - span < edge:
         raise MeasureError(f"{periods} periods do not fit after the mode edge at {edge:.6g} s")
 
+    kick, lasts = common_mode_kick(time, vcm, edge, low_end - span, low_end)
     return {
         "gain_lg_db": gain_db(time, vin, vout, f0, low_end - span, low_end),
         "gain_hg_db": gain_db(time, vin, vout, f0, high_end - span, high_end),
+        "cm_kick_mv": kick * 1e3,
+        "cm_kick_ns": lasts * 1e9,
     }
 
 
@@ -70,7 +94,7 @@ def compute(folder, args):
         raise MeasureError("--f0 and --periods must be positive")
     plot = read_plot(folder / "tran.raw")
     return figures(plot.real("time"), plot.real("vin"), plot.real("vout"), plot.real("hg"),
-                   args.f0, args.periods)
+                   plot.real("vcm"), args.f0, args.periods)
 
 
 def main(argv=None):
