@@ -73,13 +73,20 @@ class BenchError(MeasureError):
 # Each block is made of the top level's own instance lines, so a change to a
 # value there reaches the block runs too.
 
+ROUTES_IN  = ["Cw_inp", "Cw_inn", "Cw_gp", "Cw_gn", "Cw_vcas", "Cw_icas", "Cw_swb", "Cw_pd"]
+ROUTES_OUT = ["Cw_outp", "Cw_outn", "Cw_vcas", "Cw_icas", "Cw_swb", "Cw_pd"]
+
+# The input block holds its outputs on sources, so the output routes belong to
+# the tank and the cascode blocks only; counted in both, they would reach the
+# model twice. The cascode block has no input pair, so its gate routes would
+# hang on Rb alone, where they left ngspice a singular matrix at ff_cold.
 BLOCKS = {
-    "tw_input":  ("inp inn outp outn iref vdd vss",
-                  ["Xcore", "Xbias", "Xcasb", "XLs_p", "XLs_n"]),
-    "tw_load":   ("outp outn hg vdd vss",
-                  ["Xtank", "Xmode", "XLd_p", "XLd_n"]),
-    "tw_output": ("dp dn outp outn hg iref vdd vss",
-                  ["Xcascode", "Xbias", "Xcasb", "Xtank", "Xmode", "XLd_p", "XLd_n"]),
+    "tw_input":  ("inp inn outp outn hg en iref vdd vss",
+                  ["Xcore", "Xbias", "Xcasb", "Xmode", "XLs_p", "XLs_n"] + ROUTES_IN),
+    "tw_load":   ("outp outn hg en vdd vss",
+                  ["Xtank", "Xmode", "XLd_p", "XLd_n", "Cw_outp", "Cw_outn", "Cw_swb", "Cw_pd"]),
+    "tw_output": ("dp dn outp outn hg en iref vdd vss",
+                  ["Xcascode", "Xbias", "Xcasb", "Xtank", "Xmode", "XLd_p", "XLd_n"] + ROUTES_OUT),
 }
 
 
@@ -95,22 +102,29 @@ def instances(text):
     lines = {}
     for line in text.splitlines():
         fields = line.split()
-        if fields and fields[0][0] in "Xx":
+        if fields and fields[0][0] in "XxCc":
             lines[fields[0]] = line
     return lines
+
+
+def subckt_parameters(text, name):
+    """The name=value defaults on a subcircuit's header line."""
+    header = subckt_body(text, name).splitlines()[0]
+    return " ".join(field for field in header.split()[2:] if "=" in field)
 
 
 def block_netlist(top_text, core_text, load_text):
     top = subckt_body(top_text, "tw_lna")
     found = instances(top)
     found.update(instances(subckt_body(core_text, "tw_core")))
+    defaults = subckt_parameters(top_text, "tw_lna")
 
     parts = [top, subckt_body(load_text, "mixer_load")]
     for name, (ports, members) in BLOCKS.items():
         missing = [member for member in members if member not in found]
         if missing:
             raise BenchError(f"block {name}: no instance {', '.join(missing)} in the top level")
-        parts.append(f".subckt {name} {ports}\n"
+        parts.append(f".subckt {name} {ports} {defaults}".rstrip() + "\n"
                      + "\n".join(found[member] for member in members)
                      + f"\n.ends {name}")
     return "\n\n".join(parts) + "\n"

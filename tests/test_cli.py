@@ -10,10 +10,11 @@ import pytest
 from measure import MeasureError, format_figures
 from support import assert_failed, figures as printed, run_module, write_raw
 
-MODULES = ["ac", "sp", "noise", "p1db", "tran", "power", "startup", "cm", "twotone"]
+MODULES = ["ac", "sp", "noise", "p1db", "tran", "power", "startup", "cm", "twotone", "off",
+           "wake"]
 FILES = {"ac": "ac.raw", "sp": "hg.s2p", "noise": "noise.raw", "p1db": "p1db.raw",
          "tran": "tran.raw", "power": "power.raw", "startup": "startup.raw", "cm": "kick.raw",
-         "twotone": "twotone.raw"}
+         "twotone": "twotone.raw", "off": "off.raw", "wake": "wake.raw"}
 
 
 @pytest.mark.parametrize("module", MODULES)
@@ -33,7 +34,7 @@ def test_unknown_option_is_one_line(module, tmp_path):
 
 
 @pytest.mark.parametrize("module", ["ac", "noise", "tran", "power", "startup", "p1db", "cm",
-                                    "twotone"])
+                                    "twotone", "off", "wake"])
 def test_empty_raw_file(module, tmp_path):
     (tmp_path / FILES[module]).write_bytes(b"")
     assert "empty" in assert_failed(run_module(module, tmp_path))

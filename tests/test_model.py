@@ -103,27 +103,55 @@ def top_texts():
             (ROOT / "benches" / "mixer_load.sp").read_text())
 
 
+def top_line(top, name):
+    return next(line for line in top.splitlines() if line.split()[:1] == [name])
+
+
 def test_blocks_take_the_top_level_lines():
     top, core, load = top_texts()
     blocks = block_netlist(top, core, load)
     source = subckt_body(blocks, "tw_input")
-    assert "XLs_p  inp  vss   tw_ind l=14.5n" in source
+    assert top_line(top, "XLs_p") in source and top_line(top, "Cw_inp") in source
     tank = subckt_body(blocks, "tw_load")
-    assert "XLd_n  vdd  outn  tw_ind l=15.1n" in tank and "Xcore" not in tank
+    assert top_line(top, "XLd_n") in tank and "Xcore" not in tank
     output = subckt_body(blocks, "tw_output")
     assert "Xcascode dp dn outp outn vcas vss      tw_cascode" in output
 
 
+def test_output_routes_counted_once():
+    # the input block holds its outputs on sources, where a route capacitor
+    # would add to Y22 what the tank block already holds
+    top, core, load = top_texts()
+    blocks = block_netlist(top, core, load)
+    assert "Cw_outp" not in subckt_body(blocks, "tw_input")
+    assert top_line(top, "Cw_outp") in subckt_body(blocks, "tw_load")
+
+
+def test_blocks_take_the_top_level_parameters():
+    top, core, load = top_texts()
+    blocks = block_netlist(top, core, load)
+    for name in ("tw_input", "tw_load", "tw_output"):
+        assert subckt_body(blocks, name).splitlines()[0].endswith(" ldtol=1")
+
+
 def test_changed_inductor_reaches_the_block():
     top, core, load = top_texts()
-    top = top.replace("XLd_p  vdd  outp  tw_ind l=15.1n", "XLd_p  vdd  outp  tw_ind l=1.51n")
+    line = top_line(top, "XLd_p")
+    top = top.replace(line, "XLd_p  vdd  outp  tw_ind l=1.51n")
     assert "tw_ind l=1.51n" in subckt_body(block_netlist(top, core, load), "tw_load")
 
 
 def test_missing_instance_fails():
     top, core, load = top_texts()
-    top = top.replace("XLd_n  vdd  outn  tw_ind l=15.1n\n", "")
+    top = top.replace(top_line(top, "XLd_n") + "\n", "")
     with pytest.raises(BenchError, match="XLd_n"):
+        block_netlist(top, core, load)
+
+
+def test_missing_route_fails():
+    top, core, load = top_texts()
+    top = top.replace(top_line(top, "Cw_outn") + "\n", "")
+    with pytest.raises(BenchError, match="Cw_outn"):
         block_netlist(top, core, load)
 
 
@@ -162,9 +190,9 @@ MODEL_DECK = """model gain against its equations
 + gt_hg=1.06m ct_hg=32f lt_hg=15.2n rt_hg=19.6 gt_lg=4.3m ct_lg=1f lt_lg=15.1n rt_lg=23.2
 Vdd vdd 0 1.2
 Vhg hg 0 {hg}
-Vemf ep en dc 0 ac 1
-Rsp ep inp 50 noisy=0
-Rsn en inn 50 noisy=0
+Vemf emfp emfn dc 0 ac 1
+Rsp emfp inp 50 noisy=0
+Rsn emfn inn 50 noisy=0
 N1 inp inn outp outn hg vdd 0 twm
 Cp outp 0 150f
 Cn outn 0 150f
