@@ -120,7 +120,8 @@ def tables(corners, rows, values, source):
 
             # the least margin over a row's settings
             setting, value = min(found, key=lambda item: margin(row, item[1]))
-            text = f"{value:.4g}" + (f" ({setting.split('=')[-1]})" if setting else "")
+            shown = ", ".join(part.split("=")[-1] for part in setting.split())
+            text = f"{value:.4g}" + (f" ({shown})" if shown else "")
             if meets(row, value):
                 cells.append(text)
             else:
@@ -139,7 +140,8 @@ def tables(corners, rows, values, source):
 
     introduction = (f"{source} Each figure is set against the specification's limit in the "
                     "table below, and a missed limit is marked next to its figure. A row run "
-                    "at two mixer loads shows the one nearer its limit, with that load.")
+                    "at several settings shows the one nearest its limit, with its mixer "
+                    "load and Ld factor.")
     return "\n".join([
         textwrap.fill(introduction, 78),
         "",

@@ -55,6 +55,14 @@ AGREEMENT = [
 ]
 
 
+# deck parameters of the margins of use, and how a setting reads in the table
+MARGINS = {
+    "cload":   lambda value: f"{value.removesuffix('f')} fF",
+    "ldtol":   lambda value: "Ld nominal" if float(value) == 1 else f"Ld {100 * (float(value) - 1):+.0f} %",
+    "iref_dc": lambda value: f"{value.removesuffix('u')} uA",
+}
+
+
 class TableError(ValueError):
     pass
 
@@ -82,21 +90,36 @@ def read_config(path=CONFIG):
     return corners, config["spec"]
 
 
-def read_values(spec):
+def read_records(spec):
+    """(row, corner, setting, value) of each figure; a setting is a row's `at`."""
     path = Path(spec) / "values.csv"
     if not path.is_file():
         raise TableError(f"{path}: no such file")
-    values = {}
+    records = []
     with open(path, newline="") as handle:
         for line, record in enumerate(csv.DictReader(handle), 2):
             try:
                 value = float(record["value"])
             except (TypeError, ValueError, KeyError):
                 raise TableError(f"{path}: line {line} holds no number") from None
-            corner = re.split(r"[ ,]", record["where"] or "")[0]
-            values.setdefault((record["row"], corner), []).append(value)
-    if not values:
+            corner, _, setting = (record["where"] or "").split(",")[0].partition(" ")
+            records.append((record["row"], corner, setting, value))
+    if not records:
         raise TableError(f"{path}: holds no values")
+    return records
+
+
+def read_values(spec):
+    values = {}
+    for row, corner, _, value in read_records(spec):
+        values.setdefault((row, corner), []).append(value)
+    return values
+
+
+def read_settings(spec):
+    values = {}
+    for row, corner, setting, value in read_records(spec):
+        values.setdefault((row, setting), []).append((corner, value))
     return values
 
 
@@ -157,6 +180,34 @@ def results(corners, rows, values):
     return rst_table(["Row", "Unit", "Limit"] + corners + ["Worst", "Status"], lines)
 
 
+def setting_text(setting):
+    parts = []
+    for assignment in setting.split():
+        name, _, value = assignment.partition("=")
+        if name not in MARGINS:
+            raise TableError(f"setting {assignment} is no margin of use")
+        parts.append(MARGINS[name](value))
+    return ", ".join(parts)
+
+
+def margins(rows, values):
+    """Worst figure over the corners at each setting of the margin-of-use rows."""
+    lines = []
+    for row in rows:
+        keys = set(row.get("at", {}))
+        if not keys or not keys <= set(MARGINS) or row.get("samples"):
+            continue
+        settings = sorted(setting for name, setting in values if name == row["name"])
+        if not settings:
+            raise TableError(f"row {row['name']} has no figure at any setting")
+        for setting in settings:
+            corner, worst = min(values[(row["name"], setting)], key=lambda item: margin(row, item[1]))
+            status = "met" if margin(row, worst) >= 0 else "missed"
+            lines.append([row["name"], limit_text(row), setting_text(setting), f"{worst:.4g}",
+                          corner, status])
+    return rst_table(["Row", "Limit", "Setting", "Worst", "Corner", "Status"], lines)
+
+
 def parameters(spec, corners):
     printed = {corner: read_printed(spec, "model", corner) for corner in corners}
     lines = []
@@ -214,6 +265,7 @@ def main(argv=None):
         corners, rows = read_config()
         blocks = {
             "results": results(corners, rows, read_values(args.spec)),
+            "margins": margins(rows, read_settings(args.spec)),
             "parameters": parameters(args.spec, corners),
             "agreement": agreement(args.spec, corners),
         }

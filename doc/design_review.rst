@@ -6,9 +6,10 @@ Design review of the plan
 ===========
 
 Each fault found in the plan of the amplifier is kept below with its failing
-case, its severity, the fix and the run that covers it. DR1 to DR5, R2-1 and
-R3-1 to R4-5 were found by reading the plan and the built circuit and working
-cases by hand; P1 was found by hand calculation while sizing the cascodes.
+case, its severity, the fix and the run that covers it. DR1 to DR5, R2-1,
+R3-1 to R4-5, R5-1 to R5-14 and P10-1 to P10-5 were found by reading the plan
+and the built circuit and working cases by hand, R5 with runs of the built
+amplifier as well; P1 was found by hand calculation while sizing the cascodes.
 The figures come from one ``signoff run signoff/lna.toml`` with the drawn
 core extracted and the other blocks on the schematic, unless a row says
 otherwise.
@@ -28,18 +29,18 @@ otherwise.
        ss_hot against the 4.0 dB limit.
      - high
      - ss_hot is the noise design point. Zin is 40.3 ohm at tt (budget 38
-       to 42 ohm). RL,HG is 676 ohm at tt and 631 ohm at ss_hot, under the
+       to 42 ohm). RL,HG is 638 ohm at tt and 598 ohm at ss_hot, under the
        plan's 0.8 kohm, because R4-1's ceiling on the tank Q set it; the
-       noise figure keeps 1.0 dB of margin at ss_hot.
-     - noise at every corner: nf_hg_db = 2.26 dB at tt, 2.97 dB at ss_hot.
+       noise figure keeps 0.94 dB of margin at ss_hot.
+     - noise at every corner: nf_hg_db = 2.32 dB at tt, 3.06 dB at ss_hot.
    * - DR2
      - At -15 dBm the 100 ohm source drives 0.84 to 0.99 mA peak into each
        half; with ID1 of 0.8 mA a half cuts off and the low-gain range is
        compressed about 1.6 dB.
      - high
      - ID1 is 1.5 mA (mirror 1:30 from 50 uA).
-     - p1db at every corner: ip1db_lg_dbm = -4.57 dBm and
-       ipk_over_id1 = 0.57 at tt, -5.85 dBm at ss_cold.
+     - p1db at every corner: ip1db_lg_dbm = -4.04 dBm and
+       ipk_over_id1 = 0.57 at tt, -5.64 dBm at ss_cold.
    * - DR3
      - The divider overstated A, because Cgs returns to the device's own
        source, which moves in antiphase. With gm1 of 11 mS and A of 0.75, Zin
@@ -47,37 +48,39 @@ otherwise.
      - medium
      - gm1 sized from the Zin target with A = (Cc - Cgs)/(Cc + Cgs + Cpar);
        Cc is 1.55 pF, about 15 Cgs of the 60 um, 0.26 um device.
-     - ac: a_boost = 0.81 and zin_ohm = 40.3 at tt.
+     - ac: a_boost = 0.80 and zin_ohm = 40.3 at tt.
    * - DR4
      - The whole differential bank current flows through the switch, so a
        small switch moves the step to 7.4 dB (ss_hot) and 12.7 dB
        (ff_cold); a very wide one loads the high-gain tank with its drain
        capacitance.
      - medium
-     - The PMOS is 56 um (50 ohm at ss 85 C, under 10 % of the 580 ohm
+     - The PMOS is 56 um (50 ohm at ss 85 C, under 10 % of the 530 ohm
        bank), and Rq is sized with the off bank as part of the load.
-     - ac at every corner: rl_hg_ohm = 676, rl_lg_ohm = 202 and
-       step_db = 10.35 dB at tt, 10.09 to 10.35 dB over the corners.
+     - ac at every corner: rl_hg_ohm = 638, rl_lg_ohm = 187 and
+       step_db = 10.52 dB at tt, 10.23 to 10.52 dB over the corners.
    * - DR5
      - Mb as a plain diode sits at Vds = Vgs while M1 sits near 0.3 V, a
        15 to 33 % current error at L = 0.13 um.
      - medium
      - A one-thirtieth replica of M3 with its gate on vcas holds Mb's drain
-       at M1's, and Mb's source carries thirty times Ls's series loss.
-     - power at every corner: id1_ma = 1.53 and bias_err_pct = 2.1 at tt,
-       7.8 at ff_cold.
+       at M1's, and Mb's source carries a degeneration of 545 ohm, about
+       25 times Ls's series loss (Design failures, section 20).
+     - power at every corner: id1_ma = 1.53 and bias_err_pct = 2.0 at tt,
+       7.7 at ff_cold.
    * - R2-1
      - The bias loop has a dead state: with vcas made from icas, a copy of
        Mb's current, vcas = 0 turns the replica off, Mb gets no current and
        icas stays 0. A real reference stops at vdd, and no testbench ramped
        the supply.
      - high
-     - Mb's gate is on the replica's drain (iref), the icas copy's gate is on
-       iref, and vcas needs no current to exist because it hangs below vdd by
-       icas times 1 kohm. A supply-ramp testbench with the reference limited
+     - Mb's gate is on the replica's drain (the reference node), the icas
+       copy's gate is on the reference node, and vcas needs no current to
+       exist because it hangs below vdd by icas times 1 kohm. A supply-ramp testbench with the reference limited
        to vdd is the row startup of the specification's limits (at least
        1.3 mA at every corner), which replaced the project's own row.
-     - startup at every corner: id1_end_ma = 1.53 at tt, 1.49 at ss_hot.
+     - startup at every corner, with en tied high: id1_end_ma = 1.53 at
+       tt, 1.46 at ss_hot.
    * - P1
      - vcas made by a diode stack from a PMOS copy of icas needs
        vcas = V(dp) + Vgs3, about 0.3 + 0.78 V at ss -20 C and 1.08 V, which
@@ -86,7 +89,7 @@ otherwise.
      - M3 and M4 are 120 um (Vgs 0.66 V at ss -20 C) and vcas sits 59 mV
        below vdd, so dp is 0.3 V or more at 1.08 V and M3 keeps 0.35 V at
        the low-gain swing.
-     - ac and p1db at ss_cold: ip1db_lg_dbm = -5.85 dBm.
+     - ac and p1db at ss_cold: ip1db_lg_dbm = -5.64 dBm.
    * - R3-1
      - The ac testbench built the high-gain and low-gain figures from two
        instances of tw_lna, so in a mismatch run the step compared two
@@ -94,30 +97,31 @@ otherwise.
      - medium
      - One instance, with the mode source altered between two ac analyses
        of the same run, which keeps its mismatch sample.
-     - ac, 20 samples at tt on the extracted core: step_db 10.23 to
-       10.40 dB (sigma 0.042 dB).
+     - ac, 20 samples at tt on the extracted core: step_db 10.40 to
+       10.58 dB (sigma 0.046 dB).
    * - R3-2, R4-1
      - The tank's capacitance is mostly the mixer's estimated 150 fF. With
        120 fF the peak moved to 2.61 GHz and flatness read 0.93 dB at
        ss_cold. A fixed MIM share of the tank capacitance does not help,
        because its own spread adds to the load's.
      - medium, high
-     - No MIM share. The tank Q came down (Rq 4.0 um, RL,HG 720 ohm at
-       ff_cold and ss_cold, Q under 3 at 2.58 GHz), the bank and switch
-       were resized for the step, and Ld is 15.1 nH. The load is the deck
-       parameter cload, and the rows flat_hg_load and step_load hold the
-       flatness and step limits at 120 and 180 fF at every corner.
+     - No MIM share. The tank Q came down (Rq 4.0 um, RL,HG 675 ohm at
+       ff_cold and ss_cold, Q near 3 at the highest peak), the bank and
+       switch were resized for the step, and Ld is 13.6 nH with the wire
+       loads of R5-14. The load is the deck parameter cload, and the rows
+       flat_hg_load and step_load hold the flatness and step limits at 120
+       and 180 fF at every corner, with Ld's tolerance since R5-6.
      - ac at every corner with cload 120 and 180 fF on the extracted core:
-       flatness at most 0.70 dB (ss_cold, 180 fF), step 9.34 to 10.35 dB;
-       noise at ss_hot 2.97 dB.
+       flatness at most 0.90 dB and step 9.10 to 10.69 dB with Ld 5 %
+       either side (R5-6); noise at ss_hot 3.06 dB.
    * - R3-3
      - Rollett K alone proves unconditional stability only with
        abs(Delta) < 1, which the sp testbench did not print.
      - medium
      - measure.sp prints the least Edwards-Sinsky mu over 0.1 to 10 GHz in
        each range, held at 1 or more by the rows mu_hg and mu_lg.
-     - sp at every corner on the extracted core: mu_hg_min 1.104
-       (ss_cold), mu_lg_min 1.276 (ss_cold). mu stays near 1.1 because the
+     - sp at every corner on the extracted core: mu_hg_min 1.119
+       (ss_cold), mu_lg_min 1.281 (ss_cold). mu stays near 1.1 because the
        100 ohm output port sees the reactive tank (abs(S22) near 0.9).
    * - R3-4
      - Every stability run drove the differential mode through ideal
@@ -158,8 +162,8 @@ otherwise.
        tw_tank with tw_mode, Ld and the mixer load; the model adds Y22 to the
        tank. Both blocks are cut from the top level's own instance lines.
      - model at every corner: model_gain (the model against the transistors
-       at 2.45 GHz, high gain) 0.0016 dB at tt, 0.0049 dB at worst
-       (ss_hot); C22 is 104 fF at tt.
+       at 2.45 GHz, high gain) 0.0017 dB at tt, 0.0036 dB at worst
+       (ff_cold); C22 is 104 fF at tt.
    * - R4-4
      - In high gain each output swings 21.8 times the per-side port
        voltage, so near -19 dBm the output reaches M3's triode edge and the
@@ -174,10 +178,10 @@ otherwise.
        ``twotone``. A cubic matched to the output block's 1 dB point read
        the intercept 11 dB low (Design failures, section 16).
      - model at every corner and ``make twotone``: where the products have a
-       slope of 3 the high-gain IIP3 is 4.6 dBm on the model at tt (4.3 dBm
-       at worst, ff_cold) and 3.0 dBm on the extracted core at tt. Both
-       readings fall near the edge, to -7.7 dBm on the model at -22 dBm a
-       tone and -8.3 dBm on the transistors at -21 dBm.
+       slope of 3 the high-gain IIP3 is 5.3 dBm on the model at tt (4.7 dBm
+       at worst, ss_cold) and 3.6 dBm on the extracted core at tt. Both
+       readings fall near the edge, to -7.3 dBm on the model at -19 dBm a
+       tone and -7.7 dBm on the transistors at -21 dBm.
    * - R4-5
      - The only model row compares the model with the transistors, which
        share one circuit, so a circuit slip moves both and no row fails.
@@ -187,7 +191,117 @@ otherwise.
        ``tests/faults/cc_own_gate.patch`` returns each coupling capacitor
        to its own half's gate in the schematic and the drawn core alike.
      - faults in the same run: the patch is caught by model_gain_hg (model
-       gain 5.19 dB at tt), while model_gain still reads 0.004 dB.
+       gain 5.13 dB at tt), while model_gain still reads 0.006 dB.
+   * - R5-1 to R5-5
+     - Layout of the drawn core: one net of each crossing pair changes layer
+       through a via stack and the other does not (0.70 dB of imbalance
+       with RC extraction); about 19 ohm in series with each coupling
+       capacitor and gates contacted at one end (NF 2.26 dB with C only,
+       2.62 dB with all wiring resistance); the ID1 tracks at 75 % of the
+       electromigration limit; vcas boxed in on Metal1; ABAB pairs in place
+       of common-centroid ones.
+     - high to low
+     - Open: the core's layout repairs and the RC record are the next
+       step of the work.
+     - none yet.
+   * - R5-6
+     - The load rows moved the mixer load alone, while Ld's tolerance moves
+       the tank peak further the same way.
+     - medium
+     - Ld is 13.6 nH times the parameter ldtol of tw_lna (exactly 1 in
+       use), and the rows flat_hg_load and step_load run at 120 and 180 fF
+       with ldtol 0.95, 1 and 1.05, all pairings. The bank was re-centred
+       (Design failures, section 21).
+     - ac at every corner: flatness at most 0.90 dB (ss_cold, 120 fF,
+       Ld -5 %), step 9.10 dB (ss_cold, 180 fF, Ld +5 %) to 10.69 dB (tt,
+       120 fF, Ld +5 %).
+   * - R5-7
+     - The reference is 50 uA in every bench, while a bandgap-derived
+       reference spreads 10 % or more, and nothing stated the range the
+       rows hold over.
+     - medium
+     - The reference is the deck parameter iref_dc; own rows id1_ref,
+       nf_ref, s11_hg_ref and s11_lg_ref at 45 and 55 uA, every corner.
+       The datasheet states the range.
+     - power, noise and sp at every corner: ID1 1.33 mA at worst (ss_hot,
+       45 uA), NF 3.17 dB (ss_hot, 45 uA), S11 -13.95 dB HG and -13.78 dB
+       LG (ff_cold, 55 uA).
+   * - R5-8 to R5-11
+     - The model: one noise source fitted at 100 ohm only, a held cubic for
+       low-gain compression, no supply or enable, and a transadmittance that
+       grows with frequency.
+     - high to low
+     - Open: the model's repairs are a later step of the work. The
+       datasheet and the README say that the model has no enable pin.
+     - none yet.
+   * - R5-12
+     - A change of hg kicks the outputs' common mode through the bank
+       switch's gate charge.
+     - low
+     - Stated in the datasheet for the mixer's designer; the tran testbench
+       prints the kick and how long it lasts.
+     - tran at tt: cm_kick_mv = 42.9 mV, back within a tenth of it
+       1.3 ns after the mode edge (cm_kick_ns = 1.28).
+   * - R5-13
+     - The kit note on ``.sp`` noise referred it to the circuit
+       temperature, not 290 K.
+     - low
+     - The kit note was corrected; no design change.
+     - none needed.
+   * - R5-14
+     - tw_tank, tw_biasgen, tw_casbias and tw_mode carried no wire loads,
+       and the top level's routes between blocks none either.
+     - medium
+     - 10 fF on each routed node of the four schematic blocks and on each
+       route of the top level (inp, inn, outp, outn, gp, gn, vcas, icas,
+       swb, pd), each with its reason. The tank peak fell from 2.436 to
+       2.319 GHz, so Ld went from 15.1 to 13.6 nH and the bank was
+       re-centred (Design failures, section 21). The model bench's blocks
+       hold the route loads too.
+     - every lna row, all met: tank peak 2.441 GHz at tt, gain_hg 21.97 dB
+       and NF 3.06 dB at worst (ss_hot), model_gain 0.0036 dB at worst
+       (ff_cold).
+   * - P10-1
+     - A wake row read against the same run's last period passes a bias
+       that never starts, and a wake longer than the run reads short.
+     - medium
+     - The wake testbench holds a second, always-on tw_lna as the
+       reference, and a gain that never comes within 0.5 dB reads as the
+       run's length (1100 ns after the edge, past the 1000 ns row). The
+       known-answer tests include a bias that never starts.
+     - wake at every corner: 106 ns at tt, 125 ns at worst (ss_cold).
+       The planted fault ``tests/faults/ref_switch_on.patch`` (the
+       reference switch held on) is caught by the off row at 50.1 to
+       56.4 uA.
+   * - P10-2
+     - The rules bench measures tw_core only, while tw_biasgen and
+       tw_casbias hold 38 um MIM plates, wide Metal5 lines.
+     - medium
+     - Open: it comes with the drawing of those blocks.
+     - none yet.
+   * - P10-3
+     - Mb's one finger gave ID1 a mismatch sigma of about 4 %, so a 3 sigma
+       part at 45 uA drew about 1.2 mA, and no row ran mismatch on the bias.
+     - medium
+     - Own row id1_mismatch, 20 samples at tt with 45 uA. Mb is nine of
+       M1's fingers in three strings of three and Rsb is 545 ohm (Design
+       failures, section 20).
+     - power with 20 samples at tt, 45 uA: mean 1.399 mA, sigma 0.018 mA,
+       mean less 3 sigma 1.344 mA; bias_err 7.75 % at worst (ff_cold).
+   * - P10-4
+     - A model P1dB row inside the model bench would put the transistor
+       staircase into every rerun of the model fault.
+     - low
+     - Open: it belongs to the model's repairs.
+     - none yet.
+   * - P10-5
+     - Eleven decks named the source's negative node en, so a port en
+       wired by name would have joined the enable to the input.
+     - low
+     - The source nodes are emfp and emfn in every deck, renamed before
+       the port was added.
+     - ac and noise at tt before and after the rename: gain_hg_db 24.421,
+       nf_hg_db 2.264, both unchanged.
 
 2. Found sound
 ==============

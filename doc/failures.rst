@@ -266,3 +266,101 @@ loop current. Both the model's and the transistors' S11 then read about
 twice that ratio, and the transistors' figure agrees with the sp testbench's
 (-17.85 dB at tt).
 
+
+20. Bias mirror mismatch at the low reference
+=============================================
+
+With the reference at 45 uA, the 20 mismatch samples of the power testbench at
+tt gave ID1 a mean of 1.388 mA and a sigma of 0.053 mA (3.8 %), so the mean
+less 3 sigma was 1.228 mA against the 1.3 mA of row id1_mismatch. Scratch reruns
+of the same sample netlists with mismatch switched off (mm_ok=0) in all but
+some devices put 3.85 % on Mb alone, 0.74 % on the 30 drawn fingers of M1 and
+0.28 % on the replica and Rsb together. The gm/ID tables give gm/ID near 8.5
+at 22.5 uA/um and L of 0.26 um, and with gm Rs near 0.26 on both sides ID1
+moves 0.67 % a millivolt of Mb's gate. One finger (5.4 mV of threshold sigma)
+then gives 3.6 %, and nine fingers in three strings of three, which keep one
+finger's W/L, give 1.2 %, or about 1.5 % with the rest, enough for the row.
+
+The table below gives each run. Every figure comes from ``signoff sim
+signoff/lna.toml power --corner C`` with the drawn core extracted and the
+other blocks on the schematic. The error is bias_err at 50 uA, and the
+mismatch figures are the 20 samples at tt with ``--at iref_dc=45u``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Mb, Rsb
+     - Error tt, ss_hot, ff_cold, ss_cold (%)
+     - ID1 at 45 uA, tt, ss_hot, ff_cold, ss_cold (mA)
+     - Mismatch mean, sigma, mean - 3 sigma (mA)
+   * - one finger
+     - 1 x 2/0.26 um, 674 ohm
+     - 2.07, -0.54, 7.77, 3.21
+     - 1.384, 1.345, 1.466, 1.393
+     - 1.388, 0.053, 1.228
+   * - attempt 1
+     - 3 strings of 3, 674 ohm
+     - 6.52, 0.94, 13.24, 4.07
+     - 1.453, 1.376, 1.547, 1.416
+     - 1.458, 0.022, 1.392
+   * - attempt 2
+     - 2 strings of 2, 674 ohm
+     - 5.40, 0.60, 11.86, 3.88
+     - 1.435, 1.369, 1.526, 1.410
+     - 1.434, 0.031, 1.343
+   * - attempt 3 (kept)
+     - 3 strings of 3, 545 ohm
+     - 1.96, -2.70, 7.74, -1.08
+     - 1.394, 1.329, 1.476, 1.349
+     - 1.399, 0.022, 1.334
+
+Attempt 1 met the mismatch row but raised the error at ff_cold past 10 %. A
+string carries less current than one finger at the same gate voltage, because
+its upper fingers' sources sit up to 0.1 V above sb and its top finger holds
+only part of the drain voltage, so Mb's gate rose by about 7 mV. The string
+also follows M1's drain voltage less closely than one finger does, so the
+error grew most at the high supply corners (4.4 % at tt and 5.5 % at ff_cold,
+0.8 % at ss_cold). Attempt 2 shifted the error about three quarters as far,
+still missed at ff_cold and left less mismatch margin. Attempt 3 lowered Rsb
+from 674 to 545 ohm (1.85 um long), which brings Mb's gate back down and also
+takes part of the rppd corner spread out of the error. It meets every row with
+2.2 to 2.6 % of margin on each of the three that bind it: the error at
+ff_cold, ID1 at ss_hot with 45 uA and the mismatch row. The replica stays as
+it was, because its draw moves ID1 by less than 0.3 %.
+
+The row is judged at tt only. Run with ``--corner ss_hot,ss_cold`` as well,
+the same 20 samples give a mean less 3 sigma of 1.276 mA at ss_hot and 1.287
+mA at ss_cold with 45 uA, because the mean there is 1.33 to 1.35 mA.
+
+21. Wire loads detuned the tank
+===============================
+
+The estimated wire loads (10 fF a node on tw_tank, tw_biasgen, tw_casbias and
+tw_mode, and 10 fF on each route of the top level) add about 30 fF to each
+output node. With Ld unchanged at 15.1 nH the high-gain peak fell from
+2.436 GHz to 2.319 GHz and flatness rose from 0.10 dB to 0.62 dB at tt
+(``signoff sim signoff/lna.toml ac --corner tt``, extracted core, other
+blocks on the schematic). Ld went to 13.6 nH, which puts the peak back at
+2.441 GHz. The lower Ld also has less series loss, so RL,HG fell from 676 to
+634 ohm and the step from 10.35 to 9.93 dB at tt, which left the step only
+0.31 dB above its 8.5 dB limit at ss_cold with 180 fF and Ld 5 % high. The
+bank's rppd went from 1.85 um to 1.75 um and then to 1.66 um, which centres
+the step over the load and inductor ranges at every corner: 9.10 to 10.69 dB
+against 8.5 to 11.5 dB, with flatness at most 0.90 dB (ss_cold, 120 fF, Ld
+5 % low).
+
+22. Model bench stopped on a singular matrix at ff_cold
+=======================================================
+
+With the top level's route capacitors cut into the model's blocks, the
+cascode block (tw_cascode with the tank and the bias, no input pair) held the
+gate routes of gp and gn, which there hang on Rb alone. In the first full
+``signoff run signoff/lna.toml`` of the enable and wire-load changes, ngspice
+warned of a singular matrix at an internal node of Rb at ff_cold, the model
+bench refused the run, and the three model rows had no figure at that corner.
+The faults check then refused the coupling-capacitor fault too, because its
+row, model_gain_hg, already failed without the fault.
+The cascode block now takes the output, cascode-gate and mode routes only;
+``signoff sim signoff/lna.toml model --corner ff_cold`` then runs with no
+warning and gives a gain difference of 0.0036 dB.

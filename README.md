@@ -8,7 +8,9 @@ so the input matches 100 ohm differential at 1.5 mA a side and the noise factor
 falls below the common-gate floor. Cascodes isolate the input from an LC tank
 loaded by the next stage's mixer, and a static pin switches an rppd bank across
 the tank to select a high-gain range or a low-gain range 10 dB lower. The
-supply is 1.08 to 1.32 V over -20 to 85 C, and nothing is trimmed.
+supply is 1.08 to 1.32 V over -20 to 85 C, and nothing is trimmed. An
+enable pin turns the whole IP off, and the reference current may be left
+running while it is off.
 
 ## 1. Block diagram
 
@@ -19,7 +21,7 @@ the cascodes and the coupling capacitors form the drawn core, `tw_core`.
 ```
                  vdd                         vdd
                   |                           |
-                 Ld+                         Ld-          hg -> tw_mode -> swb
+                 Ld+                         Ld-      hg, en -> tw_mode -> swb
                   |                           |                              |
   outp <----------+--- tw_tank: Rq, Rlg/2 - PMOS switch - Rlg/2 -------------+
                   |                           |                        ----> outn
@@ -32,8 +34,9 @@ the cascodes and the coupling capacitors form the drawn core, `tw_core`.
                   |                           |
                  vss                         vss
 
-  iref (50 uA) -> tw_biasgen: M3 replica over diode Mb, Rb to gp and gn, icas copy
+  iref (50 uA) -> tw_biasgen: reference switch, M3 replica over diode Mb, Rb to gp and gn, icas copy
   icas         -> tw_casbias: vcas = vdd - icas * Rc, decoupled
+  en, hg       -> tw_mode: pd = not en to tw_biasgen, swb = hg and en to the bank switch
 ```
 
 ## 2. Ports
@@ -45,7 +48,8 @@ The ports of `tw_lna` are listed below.
 | inp, inn | RF input | 100 ohm differential, DC at 0 V through Ls, so the driver is floating or AC-coupled |
 | outp, outn | RF output | into the mixer, DC at vdd through Ld |
 | hg | CMOS input | 1 selects high gain, 0 low gain, static in use |
-| iref | current input | 50 uA reference sunk by the bias generator |
+| en | CMOS input | 1 on, in the range that hg selects, 0 off, static in use |
+| iref | current input | 50 uA reference sunk by the bias generator, blocked when off |
 | vdd, vss | supply | 1.08 to 1.32 V |
 
 The mixer input is an estimate of 150 fF from each output to vss. The tank is
@@ -56,45 +60,55 @@ load anywhere from 120 to 180 fF a side (rows flat_hg_load and step_load).
 
 Every row of the specification's limits and the project's own rows are listed
 below with the tt figure and the worst figure over the corners tt, ss_hot,
-ff_cold and ss_cold. The figures come from one `signoff run
-signoff/lna.toml` on this release, which ended SIGNOFF PASS. In that run the
-drawn core (`tw_core`) is simulated as extracted from its layout with
-capacitance, and the tank, bias, mode buffer and inductors on the schematic,
-since only the core is drawn. The model rows come from the Verilog-A model,
-whose parameters are taken from block runs at the same corner (section 5).
-The datasheet, `doc/datasheet.rst`, holds every corner's figure.
+ff_cold and ss_cold. The figures come from the `signoff run
+signoff/lna.toml` that `.ci/run` made on a clean clone of this release, which
+ended SIGNOFF PASS. In that run the drawn core (`tw_core`) is simulated as
+extracted from its layout with capacitance, and the tank, bias, mode decode
+and inductors on the schematic with estimated wire loads, since only the core
+is drawn. The model rows come from the Verilog-A model, whose parameters are
+taken from block runs at the same corner (section 7). Where a row runs at
+several settings (its `at`), the tt column lists each. The datasheet,
+`doc/datasheet.rst`, holds every corner's figure.
 
 | Row | Limit | tt | Worst (corner) | Met | Source |
 |---|---|---|---|---|---|
-| function_tt | >= 13 dB | 24.35 | 24.35 (tt) | yes | extracted core |
-| function | >= 13 dB | 24.35 | 22.46 (ss_hot) | yes | extracted core |
-| gain_hg | >= 13 dB | 24.42 | 22.53 (ss_hot) | yes | extracted core |
-| flat_hg | <= 1.0 dB | 0.104 | 0.108 (ss_hot) | yes | extracted core |
-| s11_hg | <= -9 dB | -17.85 | -14.89 (ff_cold) | yes | extracted core |
-| s11_lg | <= -9 dB | -17.82 | -14.72 (ff_cold) | yes | extracted core |
-| nf_hg | <= 4.0 dB | 2.26 | 2.97 (ss_hot) | yes | extracted core |
-| step | 8.5 to 11.5 dB | 10.35 | 10.35 (tt) | yes | extracted core |
-| ip1db_lg | >= -15 dBm | -4.57 | -5.85 (ss_cold) | yes | extracted core |
-| power_hg | <= 8 mW | 3.77 | 3.77 (tt) | yes | extracted core |
-| k_hg | >= 1 | 40.6 | 39.9 (ss_hot) | yes | extracted core |
-| k_lg | >= 1 | 100 | 96.0 (ss_cold) | yes | extracted core |
-| startup | >= 1.3 mA | 1.53 | 1.49 (ss_hot) | yes | extracted core |
-| model_gain | <= 0.5 dB | 0.0012 | 0.0049 (ss_hot) | yes | model against extracted core |
-| nf_hg_stretch (stretch) | <= 3.3 dB | 2.26 | 2.26 (tt) | yes | extracted core |
-| iip3_hg (stretch) | >= -10 dBm | 4.61 | 4.30 (ff_cold) | yes | model |
-| imbalance_hg (stretch) | -0.5 to 0.5 dB | -0.64 to 0.68 (3 sigma, 20 samples) | | no | extracted core |
-| flat_hg_load | <= 1.0 dB at 120 and 180 fF | 0.65 | 0.70 (ss_cold, 180 fF) | yes | extracted core |
-| step_load | 8.5 to 11.5 dB at 120 and 180 fF | 9.64 to 10.33 | 9.34 (ss_cold, 180 fF) | yes | extracted core |
-| mu_hg | >= 1 | 1.110 | 1.104 (ss_cold) | yes | extracted core |
-| mu_lg | >= 1 | 1.313 | 1.276 (ss_cold) | yes | extracted core |
-| bias_id1 | >= 1.3 mA | 1.53 | 1.49 (ss_hot) | yes | extracted core |
-| bias_err | -10 to 10 % | 2.07 | 7.77 (ff_cold) | yes | extracted core |
-| cm_decay_hg | <= 0.1 | 1.1e-4 | 1.3e-4 (ff_cold) | yes | extracted core |
+| function_tt | >= 13 dB | 23.83 | 23.83 (tt) | yes | extracted core |
+| function | >= 13 dB | 23.83 | 21.89 (ss_hot) | yes | extracted core |
+| gain_hg | >= 13 dB | 23.90 | 21.97 (ss_hot) | yes | extracted core |
+| flat_hg | <= 1.0 dB | 0.096 | 0.102 (ss_hot) | yes | extracted core |
+| s11_hg | <= -9 dB | -17.63 | -14.84 (ff_cold) | yes | extracted core |
+| s11_lg | <= -9 dB | -17.65 | -14.69 (ff_cold) | yes | extracted core |
+| nf_hg | <= 4.0 dB | 2.32 | 3.06 (ss_hot) | yes | extracted core |
+| step | 8.5 to 11.5 dB | 10.52 | 10.23 to 10.52 | yes | extracted core |
+| ip1db_lg | >= -15 dBm | -4.04 | -5.64 (ss_cold) | yes | extracted core |
+| power_hg | <= 8 mW | 3.76 | 3.76 (tt) | yes | extracted core |
+| k_hg | >= 1 | 46.5 | 45.7 (ss_hot) | yes | extracted core |
+| k_lg | >= 1 | 109 | 106 (ss_cold) | yes | extracted core |
+| startup | >= 1.3 mA | 1.53 | 1.46 (ss_hot) | yes | extracted core |
+| model_gain | <= 0.5 dB | 0.0017 | 0.0036 (ff_cold) | yes | model against extracted core |
+| nf_hg_stretch (stretch) | <= 3.3 dB | 2.32 | 2.32 (tt) | yes | extracted core |
+| iip3_hg (stretch) | >= -10 dBm | 5.25 | 4.73 (ss_cold) | yes | model |
+| imbalance_hg (stretch) | -0.5 to 0.5 dB | -0.72 to 0.75 (3 sigma, 20 samples) | | no | extracted core |
+| flat_hg_load | <= 1.0 dB at 120 and 180 fF, Ld 0.95, 1 and 1.05 times | 0.27 to 0.84 | 0.90 (ss_cold, 120 fF, Ld -5 %) | yes | extracted core |
+| step_load | 8.5 to 11.5 dB at 120 and 180 fF, Ld 0.95, 1 and 1.05 times | 9.46 to 10.69 | 9.10 (ss_cold, 180 fF, Ld +5 %) | yes | extracted core |
+| mu_hg | >= 1 | 1.125 | 1.119 (ss_cold) | yes | extracted core |
+| mu_lg | >= 1 | 1.318 | 1.281 (ss_cold) | yes | extracted core |
+| bias_id1 | >= 1.3 mA | 1.53 | 1.46 (ss_hot) | yes | extracted core |
+| bias_err | -10 to 10 % | 1.97 | 7.75 (ff_cold) | yes | extracted core |
+| id1_ref | >= 1.3 mA at 45 and 55 uA | 1.39, 1.66 | 1.33 (ss_hot, 45 uA) | yes | extracted core |
+| nf_ref | <= 4.0 dB at 45 and 55 uA | 2.42, 2.24 | 3.17 (ss_hot, 45 uA) | yes | extracted core |
+| s11_hg_ref | <= -9 dB at 45 and 55 uA | -18.82, -16.58 | -13.95 (ff_cold, 55 uA) | yes | extracted core |
+| s11_lg_ref | <= -9 dB at 45 and 55 uA | -19.00, -16.50 | -13.78 (ff_cold, 55 uA) | yes | extracted core |
+| id1_mismatch | >= 1.3 mA, mean less 3 sigma of 20 samples at tt, 45 uA | 1.344 | 1.344 (tt) | yes | extracted core |
+| off_tt | <= 1 uA | 0.018 | 0.018 (tt) | yes | extracted core |
+| off | <= 10 uA at -20 and 85 C | 0.0019, 0.24 | 1.04 (ff_cold, 85 C) | yes | extracted core |
+| wake | <= 1000 ns | 106 | 125 (ss_cold) | yes | extracted core |
+| cm_decay_hg | <= 0.1 | 1.2e-4 | 1.5e-4 (ff_cold) | yes | extracted core |
 | cm_decay_lg | <= 0.1 | 1.0e-4 | 1.2e-4 (ff_cold) | yes | extracted core |
-| cm_zin_hg | >= 0 ohm | 20.8 | 20.7 (ff_cold) | yes | extracted core |
-| cm_zin_lg | >= 0 ohm | 20.8 | 20.7 (ff_cold) | yes | extracted core |
-| model_gain_hg | >= 13 dB | 24.42 | 22.53 (ss_hot) | yes | model |
-| model_peak_hg | 2.40 to 2.50 GHz | 2.439 | 2.435 (ss_hot) | yes | model |
+| cm_zin_hg | >= 0 ohm | 20.8 | 20.6 (ff_cold) | yes | extracted core |
+| cm_zin_lg | >= 0 ohm | 20.8 | 20.6 (ff_cold) | yes | extracted core |
+| model_gain_hg | >= 13 dB | 23.90 | 21.97 (ss_hot) | yes | model |
+| model_peak_hg | 2.40 to 2.50 GHz | 2.444 | 2.440 (ss_hot) | yes | model |
 
 Rollett K and the Edwards-Sinsky mu are the least from 0.1 to 10 GHz for the
 differential mode. mu stays near 1.1 in high gain because the 100 ohm output
@@ -104,29 +118,94 @@ later is about 1e-4 of its first nanosecond, and by the common-mode input
 impedance, whose real part stays above 20 ohm from 0.1 to 10 GHz.
 
 In the same run, the 20 mismatch samples of the ac testbench at tt give a step
-of 10.23 to 10.40 dB (sigma 0.042 dB), because both ranges come from one
+of 10.40 to 10.58 dB (sigma 0.046 dB), because both ranges come from one
 amplifier. The gain imbalance between the halves, a stretch goal of the
-project, misses its 0.5 dB bound: the samples give a mean of 0.02 dB, a sigma
-of 0.22 dB and 3 sigma bounds of -0.64 and 0.68 dB. Three attempts on the
-input pair are recorded in Design failures, section 6, and the one kept doubled the
-channel length. The budget figures of the same run at tt are a per-side input
-resistance of 40.3 ohm, A of 0.81, RL of 676 ohm in high gain and 202 ohm in
-low gain, a tank peak at 2.436 GHz, ID1 of 1.53 mA, and a peak signal current
+project, misses its 0.5 dB bound: the samples give a sigma of 0.24 dB and
+3 sigma bounds of -0.72 and 0.75 dB. Three attempts on the input pair are
+recorded in Design failures, section 6, and the one kept doubled the channel
+length. The budget figures of the same run at tt are a per-side input
+resistance of 40.3 ohm, A of 0.80, RL of 638 ohm in high gain and 187 ohm in
+low gain, a tank peak at 2.441 GHz, ID1 of 1.53 mA, and a peak signal current
 of 0.57 ID1 at -15 dBm in low gain.
 
-The run also plants two designer's slips in copies of the project, and a row
-catches each. With the switch-gate driver of the mode buffer fed from the pin
-(`tests/faults/mode_ranges_swapped.patch`) the two ranges change places and
-the step row fails. With each coupling capacitor returned to its own half's
-gate, in the schematic and the drawn core alike (`tests/faults/cc_own_gate.patch`),
-LVS still matches, the model's agreement row still reads 0.004 dB, and the
-model's own gain row fails at 5.19 dB.
+A change of hg kicks the outputs' common mode, because the bank switch's gate
+charge couples into the tank: 42.9 mV at tt, back within a tenth of that
+1.3 ns after the mode pin's edge (tran testbench, figures cm_kick_mv and
+cm_kick_ns). The differential signal is not disturbed, but a mixer that
+follows must tolerate the step.
+
+The run also plants three designer's slips in copies of the project, and a
+row catches each. With the switch-gate driver of the mode decode fed from the
+hg pin (`tests/faults/mode_ranges_swapped.patch`) the two ranges change
+places and the step row fails. With each coupling capacitor returned to its
+own half's gate, in the schematic and the drawn core alike
+(`tests/faults/cc_own_gate.patch`), LVS still matches, the model's agreement
+row still passes, and the model's own gain row fails. With the reference
+switch's gate tied to vss (`tests/faults/ref_switch_on.patch`) the amplifier
+works when on, but the reference current flows to vss when off, and the off
+row fails at about 50 uA.
 
 Each block's shortest testbench was also run once at the crossings of the
 ranges outside the four corners, by `make crossings`. The corners and results
-are in Thorn-wren at the crossings of the ranges, section 5.
+are in Thorn-wren at the crossings of the ranges, section 5, from a run on
+this release, where every row is met at all five crossings. The off bench
+runs there too; the wake bench, at about 8 minutes a corner, does not.
 
-## 4. Layout
+## 4. Power-down
+
+With en low, tw_mode raises pd, which opens a PMOS switch between the iref pin
+and the bias generator and pulls the generator's reference node to vss. The
+mirror, the icas copy and, through Rb, the gates of M1 and M2 then sit at vss,
+and the input pair carries no current. The outputs stay at vdd through Ld and
+the inputs at vss through Ls, so neither the mixer nor the antenna side sees a
+DC step. A reference left running sees its pin rise to vdd and delivers
+nothing. tw_mode also holds the bank switch closed while off. No ideal switch
+is used.
+
+The off testbench holds en low with the reference modelled as 50 uA that
+collapses within 50 mV of vdd, and reads the current from vdd plus the
+reference's from the end of a 2 us transient. The wake testbench steps en
+through a 100 ps edge with a -40 dBm tone at the input, and reads the
+high-gain gain a period at a time against a second, always-on amplifier in
+the same deck. The figures of the run of section 3 are listed below.
+
+| Figure | tt | ss_hot | ff_cold | ss_cold |
+|---|---|---|---|---|
+| off current at the corner's temperature (uA) | 0.018 | | | |
+| off current at -20 C (uA) | 0.0019 | 0.00025 | 0.013 | 0.00025 |
+| off current at 85 C (uA) | 0.24 | 0.039 | 1.04 | 0.039 |
+| wake-up to within 0.5 dB (ns) | 106 | 120 | 92 | 125 |
+
+Most of the off current at ff_cold and 85 C is the input pair's subthreshold
+leakage from Ld (0.49 uA a side), against a limit of 10 uA. The locked
+start-up row runs with en tied high through 1 kohm during the supply ramp.
+The wake-up meets the project's 200 ns goal at every corner. The Verilog-A
+model does not know en yet: it has no enable pin and draws no supply current.
+
+## 5. Margins of use
+
+The specification fixes a 100 ohm source, a 50 uA reference, inductors of
+nominal value and an estimated mixer load. The project's own rows hold the
+limits over the ranges below at every corner, and the worst figure at each
+end of each range is given, from the run of section 3.
+
+| Condition | Range held | Rows | Worst at the low end | Worst at the high end |
+|---|---|---|---|---|
+| mixer load with Ld's tolerance | 120 to 180 fF a side, Ld 5 % either side, all pairings | flat_hg_load (<= 1.0 dB) | 0.90 dB (120 fF, Ld -5 %, ss_cold) | 0.89 dB (180 fF, Ld +5 %, ss_cold) |
+| | | step_load (8.5 to 11.5 dB) | 9.78 dB (120 fF, Ld -5 %, ss_cold) | 9.10 dB (180 fF, Ld +5 %, ss_cold) |
+| reference current | 45 to 55 uA | id1_ref (>= 1.3 mA) | 1.33 mA (ss_hot) | 1.59 mA (ss_hot) |
+| | | nf_ref (<= 4.0 dB) | 3.17 dB (ss_hot) | 2.97 dB (ss_hot) |
+| | | s11_hg_ref (<= -9 dB) | -15.9 dB (ff_cold) | -14.0 dB (ff_cold) |
+| | | s11_lg_ref (<= -9 dB) | -15.8 dB (ff_cold) | -13.8 dB (ff_cold) |
+| mirror mismatch at the low reference | 20 samples at tt, 45 uA | id1_mismatch (>= 1.3 mA, mean less 3 sigma) | 1.344 mA | |
+
+The bias mirror's diode Mb is nine fingers of M1's size in three strings of
+three, so that its gate area is nine times one finger's while the ratio to M1
+stays 1:30. The same 20 samples at 45 uA run at ss_hot and ss_cold instead of
+tt give a mean less 3 sigma of 1.28 and 1.29 mA (Design failures, section
+20); the row is judged at tt.
+
+## 6. Layout
 
 The drawn core is placed from the kit's PCells by `layout/tw_core.py` (`make
 layout` writes `build/layout/tw_core.gds`). M1 and M2 are interleaved in two
@@ -155,7 +234,7 @@ latch-up tie distance (LU.b) and of the wide-metal spacing rules, so
 `layout/rules.py` measures both on the drawn core and fails unless the layout
 is the one that was extracted. That gap in the deck stays on the pending list.
 
-## 5. Model
+## 7. Model
 
 `model/tw_lna.va` is a continuous-time Verilog-A model for OpenVAF (`make
 model` compiles it into `build/model/`). Each half holds the input admittance
@@ -170,14 +249,17 @@ with its outputs held at AC ground, the tank with Ld and the mixer load in
 each range, and the cascodes with the tank driven by a current at dp. It then
 runs the model and the transistor amplifier side by side. In the sign-off
 run of section 3, the model agrees with the extracted-core amplifier on
-high-gain gain at 2.45 GHz within 0.005 dB at every corner, and its
+high-gain gain at 2.45 GHz within 0.004 dB at every corner, and its
 high-gain IIP3, read on its two-tone output where the products have a slope
-of 3, is 4.6 dBm at tt (model). The two-tone run of the extracted core at tt
-(`make twotone`, outside CI) reads 3.0 dBm. The equations, the parameters at every
-corner and the model's S11, noise figure and low-gain P1dB against the
-transistors are in the datasheet, section 9.
+of 3, is 5.3 dBm at tt (model). The two-tone run of the extracted core at tt
+(`make twotone`, outside CI, on this release) reads 3.6 dBm. The equations, the
+parameters at every corner and the model's S11, noise figure and low-gain
+P1dB against the transistors are in the datasheet, section 11.
 
-## 6. Use
+The model holds the amplifier when on. It has no enable pin and no supply
+current yet, so a system simulation of power-down must use the transistors.
+
+## 8. Use
 
 `make sim` runs every testbench at tt and prints the results table.
 `make test` is the test command: it runs pytest on the measurement code, the
@@ -202,17 +284,17 @@ The last line of a `signoff run` gives the verdict, and only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is on the pending
 list (`signoff/pending`), which CI prints. On this release both
 configurations end SIGNOFF PASS: `signoff/lna.toml` (every row at four
-corners, the model, two planted circuit faults caught) and
+corners, the model, three planted circuit faults caught) and
 `signoff/core.toml` (DRC, LVS and extraction of the drawn core, its rows, one
 planted layout fault caught). The pending list still holds the gain imbalance
 goal and a gap in the kit's DRC deck, neither of which fails a row.
 
-## 7. Files
+## 9. Files
 
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block, sizes explained beside the devices |
-| benches/ | ngspice testbenches (tran, ac, sp, noise, p1db, power, startup, cm, core, twotone), the mixer load, and the model bench's block and model decks in benches/model/ |
+| benches/ | ngspice testbenches (tran, ac, sp, noise, p1db, power, startup, cm, off, wake, core, twotone), the mixer load, and the model bench's block and model decks in benches/model/ |
 | measure/ | Python measurement code run after each testbench |
 | layout/ | the core's layout script and the latch-up and wide-metal measurement |
 | model/ | the Verilog-A model and its bench |
