@@ -8,7 +8,7 @@ import numpy as np
 
 from measure import MeasureError, command
 from measure.rawfile import read_plot
-from measure.tone import check_time, tone, window_mean
+from measure.tone import check_time, tone, window, window_mean
 
 F0          = 2.45e9
 PERIODS     = 20
@@ -50,15 +50,12 @@ def common_mode_kick(time, vcm, edge, reference_start, reference_end, span=KICK_
     The deviation is taken from the mean before the edge; the duration runs
     from the edge to the last time the deviation exceeds tail of its peak.
     """
-    vcm = np.asarray(vcm, dtype=float)
-    after = (time >= edge) & (time <= edge + span)
-    if not after.any():
-        raise MeasureError("no common-mode samples after the mode edge")
-    deviation = vcm[after] - window_mean(time, vcm, reference_start, reference_end)
+    points, values = window(time, vcm, edge, edge + span)
+    deviation = values - window_mean(time, vcm, reference_start, reference_end)
     peak = float(np.max(np.abs(deviation)))
     if peak == 0:
         return 0.0, 0.0
-    last = time[after][np.nonzero(np.abs(deviation) > tail * peak)[0][-1]]
+    last = points[np.nonzero(np.abs(deviation) > tail * peak)[0][-1]]
     return peak, float(last - edge)
 
 
