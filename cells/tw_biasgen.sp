@@ -53,7 +53,9 @@ XRb_n bias gn vss rppd w=0.5u l=19u
 XCdec bias vss cap_cmim w=38u l=38u
 
 * wire loads before layout
-* 10 fF on each routed node; the MIM's bottom plate is on vss
+* 10 fF on each node for the block's own wiring, its pins included; the
+* routes between blocks are the top level's
+* The MIM's bottom plate is on vss.
 Cw_bias bias vss 10f
 Cw_x    x    vss 10f
 Cw_sb   sb   vss 10f

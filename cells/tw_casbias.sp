@@ -19,7 +19,9 @@ XRf vcas icas vss rppd w=1u l=7.5u
 XCdec vcas vss cap_cmim w=38u l=38u
 
 * wire loads before layout
-* 10 fF on each node; the MIM's bottom plate is on vss
+* 10 fF on each node for the block's own wiring, its pins included; the
+* routes between blocks are the top level's
+* The MIM's bottom plate is on vss.
 Cw_vcas vcas vss 10f
 Cw_icas icas vss 10f
 

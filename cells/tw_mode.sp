@@ -25,7 +25,8 @@ XMp2 swb hgb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 XMn2 swb hgb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 
 * wire loads before layout
-* 10 fF on each node
+* 10 fF on each node for the block's own wiring, its pins included; the
+* routes between blocks are the top level's
 Cw_pd   pd   vss 10f
 Cw_hgb  hgb  vss 10f
 Cw_nand nand vss 10f
