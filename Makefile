@@ -8,6 +8,7 @@ CONFIG  := signoff/lna.toml
 BENCHES := tran ac sp noise p1db power startup cm off wake model
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+LAYOUTS := $(patsubst layout/%.py,%,$(wildcard layout/tw_*.py))
 
 .PHONY: sim test pytest signoff tables clean layout picture crossings model twotone datasheet
 
@@ -31,19 +32,24 @@ signoff: layout model
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
 
-# drawn core, GDS and its picture
+# every drawn block's GDS, one script a block
 layout:
 	@mkdir -p build/layout
-	$(KLAYOUT) -r layout/tw_core.py -rd out=build/layout/tw_core.gds
+	@for cell in $(LAYOUTS); do \
+	  $(KLAYOUT) -r layout/$$cell.py -rd out=build/layout/$$cell.gds || exit 1; \
+	done
 
 # Verilog-A model, compiled from source for the model bench
 model:
 	@mkdir -p build/model
 	openvaf model/tw_lna.va -o build/model/tw_lna.osdi
 
+# each block's picture for doc/, drawn by its own script
 picture:
 	@mkdir -p build/layout
-	$(KLAYOUT) -r layout/tw_core.py -rd out=build/layout/tw_core.gds -rd png=doc/tw_core.png
+	@for cell in $(LAYOUTS); do \
+	  $(KLAYOUT) -r layout/$$cell.py -rd out=build/layout/$$cell.gds -rd png=doc/$$cell.png || exit 1; \
+	done
 
 tables:
 	$(PYTHON) sizing/gmid.py build --plot
