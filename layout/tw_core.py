@@ -33,19 +33,20 @@ CASCODE_GROUPS = [(30, "p"), (30, "n")]
 # =============================================================================
 # Floorplan (um)
 # =============================================================================
-AXIS_GAP   = 3.2        # axis to the nearest group, room for the crossovers
+AXIS_GAP   = 4.2        # axis to the nearest group, room for the crossovers
 GROUP_GAP  = 1.0
 DUMMY_GAP  = 0.6
 TIE        = 0.6        # tie active width
 TIE_GAP    = 0.6        # tie active to device active
 STRAP_ROOM = 1.1        # device active to tie active across the gate strap
 TRACK      = 1.0        # bus width
+SOURCE_TRACK = 1.2      # sp and sn, three cuts a tap
 TRACK_GAP  = 0.6
 OUT_GAP    = 1.6        # between the output tracks, which load the tank
 CAP_GAP    = 2.0        # between the two MIM bottom plates
 PAD        = 2.0        # via arrays at the MIM stacks, 4 by 4
-HOP        = 1.6        # crossover legs, either side of the axis
-HOP_PAD    = 2.0        # crossover via arrays along the track, 2 by 5
+HOP        = 2.1        # crossover legs, either side of the axis
+HOP_PAD    = 3.0        # crossover via arrays along the track, 2 by 7
 SPINE      = 1.0        # vcas on Metal5 up the axis
 WIDE_GAP   = 1.0        # beside the MIM plates, over the 0.6 um wide-metal rule
 
@@ -185,9 +186,9 @@ CUT_PITCH  = VIA1 + VIA_SPACE
 class Track:
     """A bus; taps land with two Via2 cuts, or one where taps land from both sides."""
 
-    def __init__(self, bottom, cuts=2):
-        self.bottom, self.top = bottom, bottom + TRACK
-        self.centre = bottom + TRACK / 2
+    def __init__(self, bottom, cuts=2, height=TRACK):
+        self.bottom, self.top = bottom, bottom + height
+        self.centre = bottom + height / 2
         self.cuts = cuts
         self.reach = []     # x of everything landing on the left half
 
@@ -260,7 +261,7 @@ class Row:
         """Via1 pair at the strip's exit end, and its Metal2 tap to a track."""
         # Metal2 stays off the rest of the strip, so that source and drain
         # taps do not run side by side over the fingers
-        count = STRIP_VIAS
+        count = max(STRIP_VIAS, track.cuts)
         span = count * VIA1 + (count - 1) * VIA_SPACE
         y0 = self.y + 0.07 if down else self.top - 0.07 - span
         box("m1", x - 0.105, y0 - 0.05, x + 0.105, y0 + span + 0.05)
@@ -304,8 +305,10 @@ class Row:
 # =============================================================================
 # buses, left half: the p net's first
 pair = Row(PAIR_GROUPS, pair_cells, pair_dummy, 0.0)
-source_p = Track(pair.tie_low[0] - 0.2 - TRACK)                 # sp
-source_n = Track(source_p.bottom - TRACK_GAP - TRACK)           # sn
+# The source buses carry the input current through a tap at every source
+# strip, so they take three cuts a via and are wider to hold them.
+source_p = Track(pair.tie_low[0] - 0.2 - SOURCE_TRACK, 3, SOURCE_TRACK)   # sp
+source_n = Track(source_p.bottom - TRACK_GAP - SOURCE_TRACK, 3, SOURCE_TRACK)  # sn
 gate_p   = Track(source_n.bottom - TRACK_GAP - TRACK)           # gp
 gate_n   = Track(gate_p.bottom - TRACK_GAP - TRACK)             # gn
 drain_p  = Track(pair.tie_high[1] + 0.2, cuts=1)                # dp
