@@ -23,13 +23,4 @@ XRlg_n outn bankn vss rppd w=2u l=1.66u
 * 10 % of the 530 ohm bank. On when swb is low.
 XMsw bankp swb bankn vdd sg13_lv_pmos w=56u l=0.13u ng=28
 
-* wire loads before layout
-* 10 fF on each node for the block's own wiring, its pins included; the
-* routes between blocks are the top level's
-Cw_outp  outp  vss 10f
-Cw_outn  outn  vss 10f
-Cw_bankp bankp vss 10f
-Cw_bankn bankn vss 10f
-Cw_swb   swb   vss 10f
-
 .ends tw_tank
