@@ -19,23 +19,23 @@ XLd_n  vdd outn  tw_ind l=13.6n
 Itest  outn outp dc 0 ac 1
 
 .control
-let rhg_ohm = -1
-let rlg_ohm = -1
+let rhg = -1
+let rlg = -1
 
 ac lin 21 2.35G 2.55G
 let rp = 1 / real(1 / (v(outp) - v(outn)))
-meas ac rhg_ohm find rp at=2.45e9
+meas ac rhg find rp at=2.45e9
 
 alter vswb dc=0
 ac lin 21 2.35G 2.55G
 let rp = 1 / real(1 / (v(outp) - v(outn)))
-meas ac rlg_ohm find rp at=2.45e9
+meas ac rlg find rp at=2.45e9
 
 * a failed measure keeps the value set above, so no figure is printed
-if rhg_ohm > 0 and rlg_ohm > 0
-  let step_db = 20 * log10(rhg_ohm / rlg_ohm)
-  echo "rhg_ohm = $&rhg_ohm"
-  echo "rlg_ohm = $&rlg_ohm"
+if rhg > 0 and rlg > 0
+  let step_db = 20 * log10(rhg / rlg)
+  echo "rhg_ohm = $&rhg"
+  echo "rlg_ohm = $&rlg"
   echo "step_db = $&step_db"
 else
   echo "tank.sp: a measure failed"

@@ -147,7 +147,7 @@ for low, turned, first in ((switch_high, False, -1), (switch_low, True, 1)):
 
 # gate straps on both ends of the fingers, joined below the switch
 all_gates = gates(switch_low, True) + gates(switch_high, False)
-strap_low, strap_high = min(all_gates) - 0.1, max(all_gates) + 0.1
+strap_low, strap_high = min(all_gates) - 0.2, max(all_gates) + 0.2
 link = (switch_low - 0.6, switch_low - 0.3)
 both("poly", half + 0.18, strap_low, half + 0.5, strap_high)
 both("m1", half + 0.22, link[0], half + 0.48, strap_high)
