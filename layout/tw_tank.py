@@ -99,6 +99,9 @@ well_box = (-FINGER / 2 - 1.6, switch_low - WELL_ROOM,
 well = sheet.ring(*well_box, kind="ntap1")
 
 # resistor rows: each bar is (x of its left edge, y of its body, w, l)
+# Each resistor stays one bar, its pair side by side across the axis with a
+# dummy outside each. Bars split across the axis would make outp and outn
+# cross, which costs both outputs capacitance and a via stack.
 rlg_y = well[3] + BANK_GAP
 rq_y = rlg_y + RLG_L + ROW_GAP
 rlg_p = (-AXIS_GAP / 2 - RLG_W, rlg_y, RLG_W, RLG_L)
