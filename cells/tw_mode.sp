@@ -13,16 +13,20 @@ XMp0 pd en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XMn0 pd en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * range gate, NAND of hg and en
-* Stacked NMOS twice the inverter's width, so the low edge is as fast.
-XMpa hgb hg  vdd  vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMpb hgb en  vdd  vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMna hgb hg  nand vss sg13_lv_nmos w=1u l=0.13u ng=1
-XMnb nand en vss  vss sg13_lv_nmos w=1u l=0.13u ng=1
+* Stacked NMOS as wide as the PMOS, so the low edge is as fast. Both are four
+* times their first size, so hgb drives the larger driver below at the same
+* fan-out.
+XMpa hgb hg  vdd  vdd sg13_lv_pmos w=4u l=0.13u ng=2
+XMpb hgb en  vdd  vdd sg13_lv_pmos w=4u l=0.13u ng=2
+XMna hgb hg  nand vss sg13_lv_nmos w=4u l=0.13u ng=2
+XMnb nand en vss  vss sg13_lv_nmos w=4u l=0.13u ng=2
 
 * switch-gate driver
-* Drives about 75 fF of switch gate with an edge under 100 ps
-XMp2 swb hgb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
-XMn2 swb hgb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+* Drives about 75 fF of switch gate with an edge under 100 ps. At its first
+* size (4u and 2u) the edge was 146 ps at tt and 224 ps at ss_hot, so the
+* driver and the NAND were made four times wider.
+XMp2 swb hgb vdd vdd sg13_lv_pmos w=16u l=0.13u ng=8
+XMn2 swb hgb vss vss sg13_lv_nmos w=8u l=0.13u ng=8
 
 * wire loads before layout
 * 10 fF on each node for the block's own wiring, its pins included; the
