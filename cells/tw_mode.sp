@@ -28,12 +28,4 @@ XMnb nand en vss  vss sg13_lv_nmos w=4u l=0.13u ng=2
 XMp2 swb hgb vdd vdd sg13_lv_pmos w=16u l=0.13u ng=8
 XMn2 swb hgb vss vss sg13_lv_nmos w=8u l=0.13u ng=8
 
-* wire loads before layout
-* 10 fF on each node for the block's own wiring, its pins included; the
-* routes between blocks are the top level's
-Cw_pd   pd   vss 10f
-Cw_hgb  hgb  vss 10f
-Cw_nand nand vss 10f
-Cw_swb  swb  vss 10f
-
 .ends tw_mode
