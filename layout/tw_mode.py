@@ -90,6 +90,9 @@ box("m1", left, bottom + 0.17, right, ptap_top - 0.17)
 # one NWell over the P row and its tie, 0.89 um clear of the N row
 box("nwell", left - 0.24, CHANNEL - 0.31, right + 0.24, ntap_bottom + NTIE + 0.24)
 
+# one pSD over the P row, because the PCells' own pSD leave gaps under pSD.b
+box("psd", -0.18, CHANNEL - 0.3, right - EDGE + 0.18, p_top + 0.3)
+
 # sources up to vdd and down to vss, the NAND's stack from its ends only
 for name, ((_, p_fingers), (_, n_fingers)) in COLUMNS.items():
     for index in range(0, p_fingers + 1, 2):
@@ -122,6 +125,7 @@ def contact(x, y):
 def via1(x, y):
     box("via1", x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
     box("m1", x - 0.105, y - 0.145, x + 0.105, y + 0.145)
+    box("m2", x - M2 / 2, y - 0.145, x + M2 / 2, y + 0.145)
 
 
 for name, ((_, p_fingers), (_, n_fingers)) in COLUMNS.items():
