@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 LAYOUTS := $(patsubst layout/%.py,%,$(wildcard layout/tw_*.py))
 
-.PHONY: sim test pytest signoff tables clean layout picture crossings model twotone datasheet
+.PHONY: sim test pytest signoff tables clean layout picture crossings model twotone datasheet rc
 
 # every bench at tt, then the results table
 sim: layout model
@@ -62,6 +62,14 @@ crossings: layout
 	$(PYTHON) doc/crossings_table.py --update doc/crossings.rst || exit 1; \
 	$(PYTHON) doc/crossings_table.py; \
 	exit $$status
+
+# noise and balance on RC-extracted blocks beside the C-only extraction,
+# outside CI; the RC record's table is rewritten from both runs
+rc: layout
+	$(SIGNOFF) run records/rc.toml --only spec -j 2 || exit 1
+	$(SIGNOFF) run records/rc.toml --only spec -D wires=c --out build/signoff/rc_c -j 2 || exit 1
+	$(PYTHON) doc/rc_table.py --update doc/rc_record.rst
+	$(PYTHON) doc/rc_table.py
 
 # two-tone run of the transistors at typical, high gain, outside CI
 twotone: layout

@@ -153,13 +153,13 @@ def tables(corners, rows, values, source):
     ])
 
 
-def update(document, text):
+def update(document, text, start=START, end=END):
     content = Path(document).read_text()
-    if content.count(START) != 1 or content.count(END) != 1:
+    if content.count(start) != 1 or content.count(end) != 1:
         raise TableError(f"{document}: needs one start and one end marker of the generated table")
-    head, rest = content.split(START)
-    _, tail = rest.split(END)
-    Path(document).write_text(f"{head}{START}\n\n{text}\n\n{END}{tail}")
+    head, rest = content.split(start)
+    _, tail = rest.split(end)
+    Path(document).write_text(f"{head}{start}\n\n{text}\n\n{end}{tail}")
 
 
 # =============================================================================
