@@ -63,18 +63,22 @@ def read_values(path, corners, rows):
     return values
 
 
+DRAWN = ("tw_core", "tw_tank", "tw_biasgen", "tw_casbias", "tw_mode")
+
+
 def read_source(folder):
     """Sentence on what was simulated, from the run decks' cell netlists."""
     decks = sorted(Path(folder).glob("*/*/cells.spice"))
     if not decks:
         raise TableError(f"{folder}: holds no run netlists")
-    extracted = sum("tw_core, extracted by Magic" in deck.read_text(errors="replace") for deck in decks)
-    if extracted == len(decks):
-        return ("In every run the drawn core is simulated as extracted from its layout, and "
-                "the other blocks on the schematic.")
-    if extracted == 0:
+    texts = [deck.read_text(errors="replace") for deck in decks]
+    extracted = [sum(f"{block}, extracted by Magic" in text for block in DRAWN) for text in texts]
+    if all(count == len(DRAWN) for count in extracted):
+        return ("In every run each drawn block is simulated as extracted from its layout, "
+                "and only the four inductors are lumped models.")
+    if all(count == 0 for count in extracted):
         return "No layout is extracted in this run, so every figure is from the schematic."
-    raise TableError(f"{folder}: the core is extracted in {extracted} of {len(decks)} runs")
+    raise TableError(f"{folder}: the drawn blocks are extracted in some runs only, or not all of them")
 
 
 # =============================================================================
