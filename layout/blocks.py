@@ -30,6 +30,10 @@ CUTS = {
     "m5": ("topvia1", 0.42, 0.42, 0.42),
 }
 
+# wider cut space in an array of more than three rows and three columns (V1.b1 to V4.b1)
+ARRAY_SPACE = {"via1": 0.29, "via2": 0.29, "via3": 0.29, "via4": 0.29}
+ARRAY_LIMIT = 3
+
 TIE = 0.6           # tie active width in a ring
 NTIE = 1.0          # ntap1 width, NBL.a
 NWELL = 0.24        # NWell beyond an ntap1
@@ -76,6 +80,10 @@ class Sheet:
             self.box(metal, x1, y1, x2, y2)
         for metal in metals[:-1]:
             cut, size, space, inset = CUTS[metal]
+            fit = [int((span - 2 * inset + space) / (size + space) + 1e-6)
+                   for span in (x2 - x1, y2 - y1)]
+            if min(fit) > ARRAY_LIMIT and cut in ARRAY_SPACE:
+                space = ARRAY_SPACE[cut]
             self.vias(cut, x1 + inset, y1 + inset, x2 - inset, y2 - inset, size, space)
 
     # devices
