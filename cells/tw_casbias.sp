@@ -18,11 +18,4 @@ XRf vcas icas vss rppd w=1u l=7.5u
 * decoupling, 30 ohm at 2.45 GHz
 XCdec vcas vss cap_cmim w=38u l=38u
 
-* wire loads before layout
-* 10 fF on each node for the block's own wiring, its pins included; the
-* routes between blocks are the top level's
-* The MIM's bottom plate is on vss.
-Cw_vcas vcas vss 10f
-Cw_icas icas vss 10f
-
 .ends tw_casbias

@@ -1,0 +1,20 @@
+Thorn-wren cascode bias, drop of vcas below vdd
+*-------------------------------------------------------------------------------
+* casbias.sp  vcas drop with the icas current drawn in use
+*-------------------------------------------------------------------------------
+.include cells/tw_casbias.sp
+
+.param icas_dc = 58u
+
+* supply and the icas copy's sink
+Vdd   vdd 0 {vdd}
+Icas  icas 0 {icas_dc}
+
+Xcasb icas vcas vdd 0 tw_casbias
+
+.control
+op
+let drop_mv = (v(vdd) - v(vcas)) * 1e3
+echo "drop_mv = $&drop_mv"
+.endc
+.end
