@@ -4,9 +4,9 @@ Thorn-wren cascode bias, drop of vcas below vdd
 *-------------------------------------------------------------------------------
 .include cells/tw_casbias.sp
 
-.param icas_dc = 58u
+.param icas_dc = 28u
 
-* supply and the icas copy's sink
+* supply and the icas copy's sink, 28 uA as tw_biasgen draws it at tt
 Vdd   vdd 0 {vdd}
 Icas  icas 0 {icas_dc}
 

@@ -52,16 +52,4 @@ XRb_n bias gn vss rppd w=0.5u l=19u
 * decoupling, 30 ohm at 2.45 GHz
 XCdec bias vss cap_cmim w=38u l=38u
 
-* wire loads before layout
-* 10 fF on each node for the block's own wiring, its pins included; the
-* routes between blocks are the top level's
-* The MIM's bottom plate is on vss.
-Cw_bias bias vss 10f
-Cw_x    x    vss 10f
-Cw_sb   sb   vss 10f
-Cw_sc   sc   vss 10f
-Cw_icas icas vss 10f
-Cw_gp   gp   vss 10f
-Cw_gn   gn   vss 10f
-
 .ends tw_biasgen
