@@ -12,7 +12,8 @@ and the built circuit and working cases by hand, R5 with runs of the built
 amplifier as well; P1 was found by hand calculation while sizing the cascodes.
 The figures come from one ``signoff run signoff/lna.toml`` with the drawn
 core extracted and the other blocks on the schematic, unless a row says
-otherwise.
+otherwise. The rows R5-1 to R5-5 and P10-2 name their own runs, made with
+every block but the inductors drawn and extracted.
 
 .. list-table::
    :header-rows: 1
@@ -86,9 +87,10 @@ otherwise.
        vcas = V(dp) + Vgs3, about 0.3 + 0.78 V at ss -20 C and 1.08 V, which
        is above the supply; the copy's PMOS has no headroom left.
      - high
-     - M3 and M4 are 120 um (Vgs 0.66 V at ss -20 C) and vcas sits 59 mV
-       below vdd, so dp is 0.3 V or more at 1.08 V and M3 keeps 0.35 V at
-       the low-gain swing.
+     - M3 and M4 are 120 um (Vgs 0.66 V at ss -20 C) and vcas sits 25 to
+       30 mV below vdd (``signoff run signoff/casbias.toml``, extracted),
+       so dp is 0.3 V or more at 1.08 V and M3 keeps 0.35 V at the
+       low-gain swing.
      - ac and p1db at ss_cold: ip1db_lg_dbm = -5.64 dBm.
    * - R3-1
      - The ac testbench built the high-gain and low-gain figures from two
@@ -192,18 +194,66 @@ otherwise.
        to its own half's gate in the schematic and the drawn core alike.
      - faults in the same run: the patch is caught by model_gain_hg (model
        gain 5.13 dB at tt), while model_gain still reads 0.006 dB.
-   * - R5-1 to R5-5
-     - Layout of the drawn core: one net of each crossing pair changes layer
-       through a via stack and the other does not (0.70 dB of imbalance
-       with RC extraction); about 19 ohm in series with each coupling
-       capacitor and gates contacted at one end (NF 2.26 dB with C only,
-       2.62 dB with all wiring resistance); the ID1 tracks at 75 % of the
-       electromigration limit; vcas boxed in on Metal1; ABAB pairs in place
-       of common-centroid ones.
-     - high to low
-     - Open: the core's layout repairs and the RC record are the next
-       step of the work.
-     - none yet.
+   * - R5-1
+     - One net of each crossing pair of the drawn core changed layer through
+       a via stack and the other did not: 0.70 dB of gain imbalance between
+       nominal halves with RC extraction.
+     - high
+     - At every crossover the upper-left net hops on Metal4 and the
+       lower-left net on Metal2 along its mirror image, each through 2 by 7
+       via arrays (Via2 and Via3 have the same resistance a cut, and Metal2
+       and Metal4 the same sheet resistance, in the SG13G2 Process
+       Specification, section 2.14), so both nets of a pair see the same
+       resistance.
+     - ``make rc`` (Thorn-wren RC record, section 2), every drawn block
+       extracted with RC, no mismatch: imbalance 0.015 dB at tt and
+       0.013 dB at ss_hot, within the 0.1 dB target.
+   * - R5-2
+     - About 19 ohm in series with each coupling capacitor and gates
+       contacted at one end: NF 2.26 dB with C only, 2.62 dB with all
+       wiring resistance.
+     - medium
+     - A gate tap with two Via1 and two Via2 cuts at every drain position,
+       4 by 4 via arrays at the MIM stacks, a 2 um bottom-plate feed, 1.2 um
+       source buses with three cuts at each strip tap. Three attempts are
+       recorded in Design failures, section 23.
+     - ``make rc``: NF 2.515 dB with RC against 2.369 dB with C at tt
+       (+0.146 dB, met) and 3.271 against 3.116 dB at ss_hot (+0.155 dB,
+       against 0.15 dB: missed, on the pending list).
+   * - R5-3
+     - The tracks that carry ID1 ran at 75 % of the electromigration limit
+       (1.5 mA on 1 um of Metal3, whose limit is 2.0 mA a micrometre of
+       width in the SG13G2 Process Specification, section 2.15, Maximum
+       Current Densities).
+     - low
+     - The source buses are 1.2 um, and at the ports both source buses and
+       both output buses widen on Metal3 over the partner net's unused span
+       to 3.0 um (sp, sn) and 3.6 um (outp, outn), where the whole of ID1
+       flows; along the bus each tap adds its share.
+     - ``signoff run signoff/lna.toml``: ID1 1.53 mA at tt, 64 % of the
+       limit on a 1.2 um bus and 26 % at the 3.0 um port.
+   * - R5-4
+     - vcas was boxed in on Metal1 inside the core, undecoupled there.
+     - medium
+     - vcas runs on a 1 um Metal5 spine up the axis to the core's top edge,
+       and two 32 by 6 um MIM capacitors (about 0.58 pF in all) decouple it
+       to vss beside the cascodes, bottom plates fed by stacks from the
+       cascode dummies' vss Metal1.
+     - ``signoff run signoff/core.toml``: LVS match with the decoupling in
+       the core's schematic; the lna rows met at every corner in the same
+       release.
+   * - R5-5
+     - M1 and M2 were each two finger groups in ABAB order, not common
+       centroid.
+     - low
+     - Each half is p n p (left) or n p n (right), 8, 15 and 7 fingers, so
+       both devices' centroids meet within a finger pitch; the cascodes stay
+       p n, because their p sources would cross the pair's n drains on
+       Metal2. The imbalance goal's fourth attempt (Design failures,
+       section 24).
+     - ac, 20 mismatch samples at tt (``signoff run signoff/lna.toml``,
+       every block extracted): 3 sigma bounds -0.82 and 0.67 dB against
+       0.5 dB, still missed and on the pending list.
    * - R5-6
      - The load rows moved the mixer load alone, while Ld's tolerance moves
        the tank peak further the same way.
@@ -277,8 +327,12 @@ otherwise.
      - The rules bench measures tw_core only, while tw_biasgen and
        tw_casbias hold 38 um MIM plates, wide Metal5 lines.
      - medium
-     - Open: it comes with the drawing of those blocks.
-     - none yet.
+     - Every drawn block's configuration (core, tank, biasgen, casbias,
+       mode) runs the rules bench of ``layout/rules.py`` on its own layout,
+       with the rows lu_tie_max (at most 20 um) and wide_space (0).
+     - each block's ``signoff run``: lu_tie_max 1.85 um (core), 5.55 um
+       (biasgen), 2.4 um (mode), and no N+ active outside NWell in the tank
+       and the cascode bias; wide_space 0 in every block.
    * - P10-3
      - Mb's one finger gave ID1 a mismatch sigma of about 4 %, so a 3 sigma
        part at 45 uA drew about 1.2 mA, and no row ran mismatch on the bias.

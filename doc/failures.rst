@@ -364,3 +364,103 @@ row, model_gain_hg, already failed without the fault.
 The cascode block now takes the output, cascode-gate and mode routes only;
 ``signoff sim signoff/lna.toml model --corner ff_cold`` then runs with no
 warning and gives a gain difference of 0.0036 dB.
+
+23. Wiring resistance left the noise figure 0.15 dB up
+======================================================
+
+The review's RC extraction of the first drawn core put the high-gain noise
+figure 0.36 dB above the capacitance-only figure at tt, and the project's
+target is 0.15 dB (Thorn-wren RC record, section 1). After the repairs R5-1
+and R5-2 (elongated crossover arrays on both nets, two-cut gate taps at every
+drain position, 4 by 4 arrays at the MIM stacks), the core extracted with RC
+and every other block with C read 2.537 dB against 2.361 dB with C only
+(``signoff sim records/rc.toml noise --corner tt`` with and without ``-D
+wires=c``). Shorting each net's wire resistors in turn put 0.118 dB on the
+source buses sp and sn, where each strip's tap (13 to 17 ohm) feeds the
+coupling capacitor's bottom plate, and 0.053 dB on the gate buses gp and gn;
+every other net gave under 0.005 dB. Three attempts followed, each run the
+same way at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - NF with RC (dB)
+     - Kept
+   * - 1
+     - crossover via arrays 2 by 7 on 3.0 um pads instead of 2 by 5 on 2.0 um
+     - 2.534
+     - yes
+   * - 2
+     - input ports lifted to TopMetal1 on stacks beside the crossover
+     - 2.73, and 0.47 dB of imbalance
+     - no: the port stack's Metal4 merged with one net's Metal4 hop, and
+       the stacks put about 3 ohm of vias in series
+   * - 3
+     - source buses 1.2 um wide with three cuts at every strip tap
+     - 2.520
+     - yes
+
+With every drawn block extracted, ``make rc`` gives 2.515 dB against 2.369 dB
+at tt (+0.146 dB, met) and 3.271 dB against 3.116 dB at ss_hot (+0.155 dB,
+missed by 0.005 dB). The miss stays on the pending list. The rest of the
+resistance sits in the PCells' own source strips and contacts, which the
+layout script does not draw; a wider M1 and M2 finger would cut it at the
+cost of Cgs.
+
+24. Gain imbalance, fourth attempt: common-centroid pair
+========================================================
+
+Design review R5-5 asked for a common-centroid pair in each half. M1 and M2
+were each two finger groups in ABAB order; now each half is p n p in the left
+half and n p n in the right, 8, 15 and 7 fingers (15 fingers a half do not
+split evenly), so the two devices' centroids meet within a finger pitch. The
+cascodes stay p n, because their p sources would cross the pair's n drains
+on Metal2. The 20 mismatch samples at tt give 3 sigma bounds of -0.82 and
+0.67 dB (``signoff run signoff/lna.toml``, every block extracted) against
+-0.72 and 0.75 dB before, so the bound stays missed. The kit's mismatch
+model draws each device's shift at random, with no gradient across the die,
+so placement cannot average it away; the spread is set by M1's and M2's
+gate area, as Design failures, section 6, found. The goal stays on the
+pending list.
+
+25. Switch-gate edge too slow at ss_hot
+=======================================
+
+The first mode block gave an edge of 146 ps at tt and 224 ps at ss_hot on
+swb into the bank switch's 75 fF of gate, against the mode block's own row
+of 100 ps (``signoff sim signoff/mode.toml mode``), since a slow edge widens
+the common-mode kick of design review R5-12. The NAND and the driver were
+made four times wider; the rising and falling edges are now 36 to 82 ps
+over the corners (``signoff run signoff/mode.toml``, extracted).
+
+26. The cascode bias sat 28 mV below vdd, not 59 mV
+===================================================
+
+Design failures, section 1, and the design review's P1 line gave vcas 59 mV
+below vdd. The cascode bias's own configuration, run on its extracted
+layout, reads 27.9 mV at tt and 25.4 to 30.3 mV over the corners (``signoff
+run signoff/casbias.toml``), because the icas copy of tw_biasgen draws about
+28 uA (24.7 to 31.0 uA over the corners in ``signoff run
+signoff/biasgen.toml``). The lower drop leaves M3 more headroom, not less, so
+no device changed; the row vcas_drop keeps vcas within 60 mV of vdd, and the
+P1 line now gives the measured drop.
+
+27. Via arrays broke the array spacing rule
+===========================================
+
+The shared via stack of ``layout/blocks.py`` spaced every cut at the single
+cut's spacing. The kit asks for a wider spacing once an array has more than
+three rows and three columns (V1.b1 to V4.b1), so the first 4 by 4 stacks of
+the bias blocks failed DRC. A stack now takes 0.29 um between cuts when its
+array grows past three by three.
+
+28. First drawings of the tank and mode blocks failed DRC
+=========================================================
+
+The first tw_mode had gaps between the PCells' own pSD shapes (pSD.b) and
+Metal2 that ended at the edge of each Via1 (M2.c1). One pSD now covers the P
+row, and every Via1 gets its Metal2 endcap. The first tw_tank ended the bank
+switch's poly gate straps 0.1 um past its last contacts, which the deck
+flagged at the straps' ends; they now run 0.2 um past.

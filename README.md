@@ -207,32 +207,73 @@ tt give a mean less 3 sigma of 1.28 and 1.29 mA (Design failures, section
 
 ## 6. Layout
 
-The drawn core is placed from the kit's PCells by `layout/tw_core.py` (`make
-layout` writes `build/layout/tw_core.gds`). M1 and M2 are interleaved in two
-finger groups each with shorted dummies at both ends, as are M3 and M4, and
-each row is ringed by substrate ties. The right half mirrors the left with p
-and n exchanged, so every bus pair crosses once at the axis and both halves
-are wired alike. The picture below is drawn by the same script (`make
-picture`).
+Every block but the four inductors is drawn, each from the kit's PCells by
+its own short KLayout script in `layout/` (`make layout` writes every GDS to
+`build/layout/`), with a few drawing helpers that the scripts share in
+`layout/blocks.py`. Each picture below is drawn by the same script as its
+GDS (`make picture`). The top level, which joins the blocks and the
+inductors, is not drawn; its routes keep their estimated wire loads.
 
-![Drawn core](doc/tw_core.png)
-
-The core's own configuration, `signoff/core.toml`, judges DRC, LVS and the
-C-only extraction, and holds the rows below. Its last `signoff run` ended
-SIGNOFF PASS: zero DRC errors, an LVS match, every row met and its planted
-layout fault caught.
-
-| Row | Limit | Figure | Source |
+| Block | Script | Size (um) | Area (um2) |
 |---|---|---|---|
-| area | | 75.5 um by 56.8 um, 4288 um2 | layout |
-| core_zin (per-side input resistance at 2.45 GHz, outputs at AC ground) | 28 to 50 ohm | 34.6 (ff_cold) to 45.5 (ss_hot) | extracted core |
-| lu_tie_max (farthest N+ active from a substrate tie) | <= 20 um | 1.7 | layout, `layout/rules.py` |
-| wide_space (places closer than the wide-line spacing) | 0 | 0 | layout, `layout/rules.py` |
+| tw_core (M1 to M4, Cc1, Cc2, vcas decoupling) | `layout/tw_core.py` | 79.10 by 67.00 | 5299.7 |
+| tw_tank (Rq, Rlg, bank switch) | `layout/tw_tank.py` | 14.06 by 33.33 | 468.6 |
+| tw_biasgen (mirror, Rb, icas copy, reference switch, decoupling) | `layout/tw_biasgen.py` | 55.43 by 39.80 | 2206.1 |
+| tw_casbias (Rc, Rf, decoupling) | `layout/tw_casbias.py` | 45.86 by 42.83 | 1964.2 |
+| tw_mode (decode and switch-gate driver) | `layout/tw_mode.py` | 10.21 by 7.87 | 80.4 |
+| all drawn blocks | | | 10019.0 |
+
+In the core, each half of the input pair is placed p n p (left) or n p n
+(right) with shorted dummies at both ends, so M1's and M2's centroids meet
+within a finger pitch; the cascodes are p n, and each row is ringed by
+substrate ties. The right half mirrors the left with p and n exchanged, so
+every bus pair crosses once at the axis, where one net hops on Metal4 and the
+other on Metal2 through identical via arrays. The ports that carry ID1 widen
+on Metal3, and vcas leaves on Metal5 at the top edge beside its decoupling.
+In the tank, Rq and Rlg of the two outputs sit side by side across the axis
+with a dummy outside each, over the bank switch in its own NWell ring on the
+axis. In the bias generator, Mb sits beside the M3 replica and the gate
+feeds are placed dummy, Rb_p, Rb_n, dummy.
+
+![tw_core](doc/tw_core.png)
+![tw_tank](doc/tw_tank.png)
+![tw_biasgen](doc/tw_biasgen.png)
+![tw_casbias](doc/tw_casbias.png)
+![tw_mode](doc/tw_mode.png)
+
+Each drawn block has its own configuration in `signoff/`, which judges DRC,
+LVS and the C-only extraction, one row on the block alone at the four
+corners, and the rules bench of `layout/rules.py` with its two rows. Each
+last `signoff run` on this release ended SIGNOFF PASS: zero DRC errors, an
+LVS match and every row met, and in core.toml and tank.toml a planted layout
+fault caught (the coupling capacitors' gate swap in the core, and the bank
+switch's well ring left out of the tank, which LVS catches).
+
+| Configuration | Row | Limit | Figures over the corners | Source |
+|---|---|---|---|---|
+| core.toml | core_zin (per-side input resistance at 2.45 GHz, outputs at AC ground) | 28 to 50 ohm | 34.7 to 45.8 | extracted core |
+| tank.toml | tank_step (output resistance, high gain over low gain) | 8.5 to 11.5 dB | 10.16 to 10.55 | extracted tank |
+| biasgen.toml | biasgen_icas (icas copy into vcas's drop) | 20 to 40 uA | 24.7 to 31.0 | extracted bias generator |
+| casbias.toml | casbias_drop (vdd less vcas) | 15 to 60 mV | 25.4 to 30.3 | extracted cascode bias |
+| mode.toml | swb_edge (switch-gate edge into the bank switch) | <= 100 ps | 36 to 82.4 (ss_hot) | extracted mode block |
+| every one | lu_tie_max (farthest N+ active from a substrate tie) | <= 20 um | 1.85 (core), 5.55 (biasgen), 2.4 (mode), none in tank and casbias | layout, `layout/rules.py` |
+| every one | wide_space (places closer than the wide-line spacing) | 0 | 0 | layout, `layout/rules.py` |
 
 The kit's KLayout DRC deck, which the sign-off runs, misses cases of the
 latch-up tie distance (LU.b) and of the wide-metal spacing rules, so
-`layout/rules.py` measures both on the drawn core and fails unless the layout
-is the one that was extracted. That gap in the deck stays on the pending list.
+`layout/rules.py` measures both on each drawn block and fails unless the
+layout is the one that was extracted. That gap in the deck stays on the
+pending list.
+
+The sign-off extracts capacitance only. The RC record (`make rc`, outside CI;
+Thorn-wren RC record, section 2) extracts every drawn block with resistance
+as well and runs the noise and ac testbenches at tt and ss_hot on both
+extractions. On this release, the high-gain noise figure with RC is 2.515 dB
+against 2.369 dB with C only at tt (+0.146 dB) and 3.271 against 3.116 dB at
+ss_hot (+0.155 dB); the project's target of 0.15 dB is met at tt and missed
+by 0.005 dB at ss_hot, which stays on the pending list. The gain imbalance of
+the nominal halves with RC is 0.015 dB at tt and 0.013 dB at ss_hot, within
+its 0.1 dB target.
 
 ## 7. Model
 
@@ -267,7 +308,9 @@ model bench's fits and the rule script, builds the layout and the model, then
 runs `signoff run` on each configuration in `signoff/`. `make crossings` runs
 the crossings outside CI and rewrites the results table of Thorn-wren at the
 crossings of the ranges. `make twotone` runs the two-tone transient of the
-transistors at tt, outside CI. `make datasheet` redraws the datasheet's
+transistors at tt, outside CI. `make rc` runs the noise and ac testbenches on
+the blocks extracted with RC and with C only, outside CI, and rewrites the
+results table of Thorn-wren RC record, section 2. `make datasheet` redraws the datasheet's
 plots and tables from the last full run of `signoff/lna.toml` and the
 two-tone run; like `make tables`, it needs matplotlib, which CI does not
 install.
@@ -282,12 +325,14 @@ The project needs `signoff`, the sign-off tool installed on this machine kind,
 besides ngspice, OpenVAF, KLayout and the IHP SG13G2 PDK under `$PDK_ROOT`.
 The last line of a `signoff run` gives the verdict, and only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is on the pending
-list (`signoff/pending`), which CI prints. On this release both
-configurations end SIGNOFF PASS: `signoff/lna.toml` (every row at four
-corners, the model, three planted circuit faults caught) and
-`signoff/core.toml` (DRC, LVS and extraction of the drawn core, its rows, one
-planted layout fault caught). The pending list still holds the gain imbalance
-goal and a gap in the kit's DRC deck, neither of which fails a row.
+list (`signoff/pending`), which CI prints. On this release every
+configuration in `signoff/` ends SIGNOFF PASS: `signoff/lna.toml` (every row
+at four corners on the extracted blocks, the model, three planted circuit
+faults caught), and `core.toml`, `tank.toml`, `biasgen.toml`, `casbias.toml`
+and `mode.toml` (DRC, LVS and extraction of each drawn block, its rows, and
+in the core and the tank one planted layout fault caught). The pending list
+holds the gain imbalance goal, the RC record's noise target at ss_hot and a
+gap in the kit's DRC deck, none of which fails a row of the sign-off.
 
 ## 9. Files
 
@@ -296,11 +341,11 @@ goal and a gap in the kit's DRC deck, neither of which fails a row.
 | cells/ | one SPICE subcircuit a block, sizes explained beside the devices |
 | benches/ | ngspice testbenches (tran, ac, sp, noise, p1db, power, startup, cm, off, wake, core, twotone), the mixer load, and the model bench's block and model decks in benches/model/ |
 | measure/ | Python measurement code run after each testbench |
-| layout/ | the core's layout script and the latch-up and wide-metal measurement |
+| layout/ | one layout script a drawn block, their shared drawing helpers, and the latch-up and wide-metal measurement |
 | model/ | the Verilog-A model and its bench |
 | sizing/ | the gm/ID and fT table generator |
 | signoff/ | the sign-off configurations, the locked limits (a copy) and the pending list |
 | crossings/ | the configuration of the crossings run, outside CI |
-| records/ | the configuration of the two-tone run, outside CI |
+| records/ | the configurations of the two-tone run and the RC record, outside CI |
 | tests/ | pytest tests with their own inputs in tests/cases/, and the planted faults in tests/faults/ |
-| doc/ | datasheet with its plots and their generators, design review, design failures, crossings, sizing plot and layout picture |
+| doc/ | datasheet with its plots and their generators, design review, design failures, crossings, RC record with its table generator, sizing plot and the blocks' layout pictures |
