@@ -62,10 +62,11 @@ Every row of the specification's limits and the project's own rows are listed
 below with the tt figure and the worst figure over the corners tt, ss_hot,
 ff_cold and ss_cold. The figures come from the `signoff run
 signoff/lna.toml` that `.ci/run` made on a clean clone of this release, which
-ended SIGNOFF PASS. In that run the drawn core (`tw_core`) is simulated as
-extracted from its layout with capacitance, and the tank, bias, mode decode
-and inductors on the schematic with estimated wire loads, since only the core
-is drawn. The model rows come from the Verilog-A model, whose parameters are
+ended SIGNOFF PASS. In that run every drawn block (`tw_core`, `tw_tank`,
+`tw_biasgen`, `tw_casbias` and `tw_mode`) is simulated as extracted from its
+layout with capacitance, and the four inductors on the schematic; the top
+level's routes between blocks keep their estimated wire loads, since the top
+level is not drawn. The model rows come from the Verilog-A model, whose parameters are
 taken from block runs at the same corner (section 7). Where a row runs at
 several settings (its `at`), the tt column lists each. The datasheet,
 `doc/datasheet.rst`, holds every corner's figure.
