@@ -290,8 +290,10 @@ every block but the inductors drawn and extracted.
      - low
      - Stated in the datasheet for the mixer's designer; the tran testbench
        prints the kick and how long it lasts.
-     - tran at tt: cm_kick_mv = 42.9 mV, back within a tenth of it
-       1.3 ns after the mode edge (cm_kick_ns = 1.28).
+     - tran at tt, every block extracted: cm_kick_mv = 73.5 mV, back
+       within a tenth of it 1.1 ns after the mode edge (cm_kick_ns = 1.14);
+       42.9 mV and 1.28 ns before the mode block was drawn with its faster
+       driver (Design failures, section 25).
    * - R5-13
      - The kit note on ``.sp`` noise referred it to the circuit
        temperature, not 290 K.

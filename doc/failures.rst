@@ -433,7 +433,11 @@ swb into the bank switch's 75 fF of gate, against the mode block's own row
 of 100 ps (``signoff sim signoff/mode.toml mode``), since a slow edge widens
 the common-mode kick of design review R5-12. The NAND and the driver were
 made four times wider; the rising and falling edges are now 36 to 82 ps
-over the corners (``signoff run signoff/mode.toml``, extracted).
+over the corners (``signoff run signoff/mode.toml``, extracted). In the
+amplifier's tran testbench at tt the common-mode kick at a change of hg then
+reads 73.5 mV, against 42.9 mV with the first mode block on the schematic,
+and it is back within a tenth of that 1.14 ns after the edge. No row bounds
+the kick; the datasheet states it for the mixer's designer.
 
 26. The cascode bias sat 28 mV below vdd, not 59 mV
 ===================================================

@@ -60,56 +60,55 @@ load anywhere from 120 to 180 fF a side (rows flat_hg_load and step_load).
 
 Every row of the specification's limits and the project's own rows are listed
 below with the tt figure and the worst figure over the corners tt, ss_hot,
-ff_cold and ss_cold. The figures come from the `signoff run
-signoff/lna.toml` that `.ci/run` made on a clean clone of this release, which
-ended SIGNOFF PASS. In that run every drawn block (`tw_core`, `tw_tank`,
-`tw_biasgen`, `tw_casbias` and `tw_mode`) is simulated as extracted from its
-layout with capacitance, and the four inductors on the schematic; the top
-level's routes between blocks keep their estimated wire loads, since the top
-level is not drawn. The model rows come from the Verilog-A model, whose parameters are
-taken from block runs at the same corner (section 7). Where a row runs at
-several settings (its `at`), the tt column lists each. The datasheet,
-`doc/datasheet.rst`, holds every corner's figure.
+ff_cold and ss_cold. The figures come from one `signoff run signoff/lna.toml`
+of this release, which ended SIGNOFF PASS. In that run every drawn block
+(`tw_core`, `tw_tank`, `tw_biasgen`, `tw_casbias` and `tw_mode`) is simulated
+as extracted from its layout with capacitance, and the four inductors on the
+schematic; the top level's routes between blocks keep their estimated wire
+loads, since the top level is not drawn. The model rows come from the
+Verilog-A model, whose parameters are taken from block runs at the same corner
+(section 7). Where a row runs at several settings (its `at`), the tt column
+lists each. The datasheet, `doc/datasheet.rst`, holds every corner's figure.
 
 | Row | Limit | tt | Worst (corner) | Met | Source |
 |---|---|---|---|---|---|
-| function_tt | >= 13 dB | 23.83 | 23.83 (tt) | yes | extracted core |
-| function | >= 13 dB | 23.83 | 21.89 (ss_hot) | yes | extracted core |
-| gain_hg | >= 13 dB | 23.90 | 21.97 (ss_hot) | yes | extracted core |
-| flat_hg | <= 1.0 dB | 0.096 | 0.102 (ss_hot) | yes | extracted core |
-| s11_hg | <= -9 dB | -17.63 | -14.84 (ff_cold) | yes | extracted core |
-| s11_lg | <= -9 dB | -17.65 | -14.69 (ff_cold) | yes | extracted core |
-| nf_hg | <= 4.0 dB | 2.32 | 3.06 (ss_hot) | yes | extracted core |
-| step | 8.5 to 11.5 dB | 10.52 | 10.23 to 10.52 | yes | extracted core |
-| ip1db_lg | >= -15 dBm | -4.04 | -5.64 (ss_cold) | yes | extracted core |
-| power_hg | <= 8 mW | 3.76 | 3.76 (tt) | yes | extracted core |
-| k_hg | >= 1 | 46.5 | 45.7 (ss_hot) | yes | extracted core |
-| k_lg | >= 1 | 109 | 106 (ss_cold) | yes | extracted core |
-| startup | >= 1.3 mA | 1.53 | 1.46 (ss_hot) | yes | extracted core |
-| model_gain | <= 0.5 dB | 0.0017 | 0.0036 (ff_cold) | yes | model against extracted core |
-| nf_hg_stretch (stretch) | <= 3.3 dB | 2.32 | 2.32 (tt) | yes | extracted core |
-| iip3_hg (stretch) | >= -10 dBm | 5.25 | 4.73 (ss_cold) | yes | model |
-| imbalance_hg (stretch) | -0.5 to 0.5 dB | -0.72 to 0.75 (3 sigma, 20 samples) | | no | extracted core |
-| flat_hg_load | <= 1.0 dB at 120 and 180 fF, Ld 0.95, 1 and 1.05 times | 0.27 to 0.84 | 0.90 (ss_cold, 120 fF, Ld -5 %) | yes | extracted core |
-| step_load | 8.5 to 11.5 dB at 120 and 180 fF, Ld 0.95, 1 and 1.05 times | 9.46 to 10.69 | 9.10 (ss_cold, 180 fF, Ld +5 %) | yes | extracted core |
-| mu_hg | >= 1 | 1.125 | 1.119 (ss_cold) | yes | extracted core |
-| mu_lg | >= 1 | 1.318 | 1.281 (ss_cold) | yes | extracted core |
-| bias_id1 | >= 1.3 mA | 1.53 | 1.46 (ss_hot) | yes | extracted core |
-| bias_err | -10 to 10 % | 1.97 | 7.75 (ff_cold) | yes | extracted core |
-| id1_ref | >= 1.3 mA at 45 and 55 uA | 1.39, 1.66 | 1.33 (ss_hot, 45 uA) | yes | extracted core |
-| nf_ref | <= 4.0 dB at 45 and 55 uA | 2.42, 2.24 | 3.17 (ss_hot, 45 uA) | yes | extracted core |
-| s11_hg_ref | <= -9 dB at 45 and 55 uA | -18.82, -16.58 | -13.95 (ff_cold, 55 uA) | yes | extracted core |
-| s11_lg_ref | <= -9 dB at 45 and 55 uA | -19.00, -16.50 | -13.78 (ff_cold, 55 uA) | yes | extracted core |
-| id1_mismatch | >= 1.3 mA, mean less 3 sigma of 20 samples at tt, 45 uA | 1.344 | 1.344 (tt) | yes | extracted core |
-| off_tt | <= 1 uA | 0.018 | 0.018 (tt) | yes | extracted core |
-| off | <= 10 uA at -20 and 85 C | 0.0019, 0.24 | 1.04 (ff_cold, 85 C) | yes | extracted core |
-| wake | <= 1000 ns | 106 | 125 (ss_cold) | yes | extracted core |
-| cm_decay_hg | <= 0.1 | 1.2e-4 | 1.5e-4 (ff_cold) | yes | extracted core |
-| cm_decay_lg | <= 0.1 | 1.0e-4 | 1.2e-4 (ff_cold) | yes | extracted core |
-| cm_zin_hg | >= 0 ohm | 20.8 | 20.6 (ff_cold) | yes | extracted core |
-| cm_zin_lg | >= 0 ohm | 20.8 | 20.6 (ff_cold) | yes | extracted core |
-| model_gain_hg | >= 13 dB | 23.90 | 21.97 (ss_hot) | yes | model |
-| model_peak_hg | 2.40 to 2.50 GHz | 2.444 | 2.440 (ss_hot) | yes | model |
+| function_tt | >= 13 dB | 23.57 | 23.57 (tt) | yes | extracted blocks |
+| function | >= 13 dB | 23.57 | 21.65 (ss_hot) | yes | extracted blocks |
+| gain_hg | >= 13 dB | 23.65 | 21.72 (ss_hot) | yes | extracted blocks |
+| flat_hg | <= 1.0 dB | 0.113 | 0.124 (ss_hot) | yes | extracted blocks |
+| s11_hg | <= -9 dB | -17.02 | -14.62 (ff_cold) | yes | extracted blocks |
+| s11_lg | <= -9 dB | -17.14 | -14.54 (ff_cold) | yes | extracted blocks |
+| nf_hg | <= 4.0 dB | 2.37 | 3.12 (ss_hot) | yes | extracted blocks |
+| step | 8.5 to 11.5 dB | 10.34 | 10.02 to 10.34 | yes | extracted blocks |
+| ip1db_lg | >= -15 dBm | -4.10 | -5.67 (ss_cold) | yes | extracted blocks |
+| power_hg | <= 8 mW | 3.76 | 3.76 (tt) | yes | extracted blocks |
+| k_hg | >= 1 | 50.3 | 49.3 (ss_hot) | yes | extracted blocks |
+| k_lg | >= 1 | 111 | 108 (ss_cold) | yes | extracted blocks |
+| startup | >= 1.3 mA | 1.53 | 1.46 (ss_hot) | yes | extracted blocks |
+| model_gain | <= 0.5 dB | 0.0017 | 0.0031 (ff_cold) | yes | model against extracted blocks |
+| nf_hg_stretch (stretch) | <= 3.3 dB | 2.37 | 2.37 (tt) | yes | extracted blocks |
+| iip3_hg (stretch) | >= -10 dBm | 5.33 | 4.65 (ss_cold) | yes | model |
+| imbalance_hg (stretch) | -0.5 to 0.5 dB | -0.82 to 0.67 (3 sigma, 20 samples) |  | no | extracted blocks |
+| flat_hg_load | <= 1.0 dB at 120 and 180 fF, Ld 0.95, 1 and 1.05 times | 0.22 to 0.83 | 0.88 (ss_cold, 180 fF, Ld +5 %) | yes | extracted blocks |
+| step_load | 8.5 to 11.5 dB at 120 and 180 fF, Ld 0.95, 1 and 1.05 times | 9.27 to 10.52 | 8.88 (ss_cold, 180 fF, Ld +5 %) | yes | extracted blocks |
+| mu_hg | >= 1 | 1.142 | 1.136 (ss_cold) | yes | extracted blocks |
+| mu_lg | >= 1 | 1.323 | 1.286 (ss_cold) | yes | extracted blocks |
+| bias_id1 | >= 1.3 mA | 1.53 | 1.46 (ss_hot) | yes | extracted blocks |
+| bias_err | -10 to 10 % | 1.97 | 7.75 (ff_cold) | yes | extracted blocks |
+| id1_ref | >= 1.3 mA at 45 and 55 uA | 1.39, 1.66 | 1.33 (ss_hot, 45 uA) | yes | extracted blocks |
+| nf_ref | <= 4.0 dB at 45 and 55 uA | 2.47, 2.28 | 3.23 (ss_hot, 45 uA) | yes | extracted blocks |
+| s11_hg_ref | <= -9 dB at 45 and 55 uA | -17.97, -16.14 | -13.80 (ff_cold, 55 uA) | yes | extracted blocks |
+| s11_lg_ref | <= -9 dB at 45 and 55 uA | -18.23, -16.15 | -13.68 (ff_cold, 55 uA) | yes | extracted blocks |
+| id1_mismatch | >= 1.3 mA, mean less 3 sigma of 20 samples at tt, 45 uA | 1.355 | 1.355 (tt) | yes | extracted blocks |
+| off_tt | <= 1 uA | 0.019 | 0.019 (tt) | yes | extracted blocks |
+| off | <= 10 uA at -20 and 85 C | 0.0021, 0.25 | 1.09 (ff_cold, 85 C) | yes | extracted blocks |
+| wake | <= 1000 ns | 106 | 126 (ss_cold) | yes | extracted blocks |
+| cm_decay_hg | <= 0.1 | 1.0e-4 | 1.3e-4 (ff_cold) | yes | extracted blocks |
+| cm_decay_lg | <= 0.1 | 1.3e-4 | 1.5e-4 (ff_cold) | yes | extracted blocks |
+| cm_zin_hg | >= 0 ohm | 20.8 | 20.7 (ff_cold) | yes | extracted blocks |
+| cm_zin_lg | >= 0 ohm | 20.8 | 20.7 (ff_cold) | yes | extracted blocks |
+| model_gain_hg | >= 13 dB | 23.65 | 21.72 (ss_hot) | yes | model |
+| model_peak_hg | 2.40 to 2.50 GHz | 2.438 | 2.432 (ss_hot) | yes | model |
 
 Rollett K and the Edwards-Sinsky mu are the least from 0.1 to 10 GHz for the
 differential mode. mu stays near 1.1 in high gain because the 100 ohm output
@@ -119,38 +118,41 @@ later is about 1e-4 of its first nanosecond, and by the common-mode input
 impedance, whose real part stays above 20 ohm from 0.1 to 10 GHz.
 
 In the same run, the 20 mismatch samples of the ac testbench at tt give a step
-of 10.40 to 10.58 dB (sigma 0.046 dB), because both ranges come from one
+of 10.26 to 10.40 dB (sigma 0.038 dB), because both ranges come from one
 amplifier. The gain imbalance between the halves, a stretch goal of the
-project, misses its 0.5 dB bound: the samples give a sigma of 0.24 dB and
-3 sigma bounds of -0.72 and 0.75 dB. Three attempts on the input pair are
-recorded in Design failures, section 6, and the one kept doubled the channel
-length. The budget figures of the same run at tt are a per-side input
-resistance of 40.3 ohm, A of 0.80, RL of 638 ohm in high gain and 187 ohm in
-low gain, a tank peak at 2.441 GHz, ID1 of 1.53 mA, and a peak signal current
-of 0.57 ID1 at -15 dBm in low gain.
+project, misses its 0.5 dB bound: the samples give a sigma of 0.25 dB and
+3 sigma bounds of -0.82 and 0.67 dB. Four attempts are recorded in Design
+failures, sections 6 and 24: the one kept on the input pair doubled the
+channel length, and the common-centroid placement of the drawn pair did not
+narrow the spread. The budget figures of the same run at tt are a per-side
+input resistance of 40.1 ohm, A of 0.79, RL of 620 ohm in high gain and
+186 ohm in low gain, a tank peak at 2.435 GHz, ID1 of 1.53 mA, and a peak
+signal current of 0.57 ID1 at -15 dBm in low gain.
 
 A change of hg kicks the outputs' common mode, because the bank switch's gate
-charge couples into the tank: 42.9 mV at tt, back within a tenth of that
-1.3 ns after the mode pin's edge (tran testbench, figures cm_kick_mv and
+charge couples into the tank: 73.5 mV at tt, back within a tenth of that
+1.1 ns after the mode pin's edge (tran testbench, figures cm_kick_mv and
 cm_kick_ns). The differential signal is not disturbed, but a mixer that
 follows must tolerate the step.
 
 The run also plants three designer's slips in copies of the project, and a
 row catches each. With the switch-gate driver of the mode decode fed from the
-hg pin (`tests/faults/mode_ranges_swapped.patch`) the two ranges change
-places and the step row fails. With each coupling capacitor returned to its
+hg pin, in the schematic and the drawn mode block alike
+(`tests/faults/mode_ranges_swapped.patch`), the two ranges change places and
+the step row fails. With each coupling capacitor returned to its
 own half's gate, in the schematic and the drawn core alike
 (`tests/faults/cc_own_gate.patch`), LVS still matches, the model's agreement
 row still passes, and the model's own gain row fails. With the reference
-switch's gate tied to vss (`tests/faults/ref_switch_on.patch`) the amplifier
-works when on, but the reference current flows to vss when off, and the off
+switch's gate tied to vss, in the schematic and the drawn bias generator
+alike (`tests/faults/ref_switch_on.patch`), the amplifier works when on, but the reference current flows to vss when off, and the off
 row fails at about 50 uA.
 
 Each block's shortest testbench was also run once at the crossings of the
 ranges outside the four corners, by `make crossings`. The corners and results
 are in Thorn-wren at the crossings of the ranges, section 5, from a run on
 this release, where every row is met at all five crossings. The off bench
-runs there too; the wake bench, at about 8 minutes a corner, does not.
+runs there too; the wake bench, at about 11 minutes a corner with every block
+extracted, does not.
 
 ## 4. Power-down
 
@@ -173,12 +175,12 @@ the same deck. The figures of the run of section 3 are listed below.
 | Figure | tt | ss_hot | ff_cold | ss_cold |
 |---|---|---|---|---|
 | off current at the corner's temperature (uA) | 0.018 | | | |
-| off current at -20 C (uA) | 0.0019 | 0.00025 | 0.013 | 0.00025 |
-| off current at 85 C (uA) | 0.24 | 0.039 | 1.04 | 0.039 |
-| wake-up to within 0.5 dB (ns) | 106 | 120 | 92 | 125 |
+| off current at -20 C (uA) | 0.0021 | 0.00026 | 0.014 | 0.00026 |
+| off current at 85 C (uA) | 0.25 | 0.039 | 1.09 | 0.039 |
+| wake-up to within 0.5 dB (ns) | 106 | 120 | 93 | 126 |
 
 Most of the off current at ff_cold and 85 C is the input pair's subthreshold
-leakage from Ld (0.49 uA a side), against a limit of 10 uA. The locked
+leakage from Ld, against a limit of 10 uA. The locked
 start-up row runs with en tied high through 1 kohm during the supply ramp.
 The wake-up meets the project's 200 ns goal at every corner. The Verilog-A
 model does not know en yet: it has no enable pin and draws no supply current.
@@ -192,13 +194,13 @@ end of each range is given, from the run of section 3.
 
 | Condition | Range held | Rows | Worst at the low end | Worst at the high end |
 |---|---|---|---|---|
-| mixer load with Ld's tolerance | 120 to 180 fF a side, Ld 5 % either side, all pairings | flat_hg_load (<= 1.0 dB) | 0.90 dB (120 fF, Ld -5 %, ss_cold) | 0.89 dB (180 fF, Ld +5 %, ss_cold) |
-| | | step_load (8.5 to 11.5 dB) | 9.78 dB (120 fF, Ld -5 %, ss_cold) | 9.10 dB (180 fF, Ld +5 %, ss_cold) |
+| mixer load with Ld's tolerance | 120 to 180 fF a side, Ld 5 % either side, all pairings | flat_hg_load (<= 1.0 dB) | 0.84 dB (120 fF, Ld -5 %, ff_cold) | 0.88 dB (180 fF, Ld +5 %, ss_cold) |
+| | | step_load (8.5 to 11.5 dB) | 10.52 dB (120 fF, Ld +5 %, tt) | 8.88 dB (180 fF, Ld +5 %, ss_cold) |
 | reference current | 45 to 55 uA | id1_ref (>= 1.3 mA) | 1.33 mA (ss_hot) | 1.59 mA (ss_hot) |
-| | | nf_ref (<= 4.0 dB) | 3.17 dB (ss_hot) | 2.97 dB (ss_hot) |
-| | | s11_hg_ref (<= -9 dB) | -15.9 dB (ff_cold) | -14.0 dB (ff_cold) |
-| | | s11_lg_ref (<= -9 dB) | -15.8 dB (ff_cold) | -13.8 dB (ff_cold) |
-| mirror mismatch at the low reference | 20 samples at tt, 45 uA | id1_mismatch (>= 1.3 mA, mean less 3 sigma) | 1.344 mA | |
+| | | nf_ref (<= 4.0 dB) | 3.23 dB (ss_hot) | 3.03 dB (ss_hot) |
+| | | s11_hg_ref (<= -9 dB) | -15.6 dB (ff_cold) | -13.8 dB (ff_cold) |
+| | | s11_lg_ref (<= -9 dB) | -15.6 dB (ff_cold) | -13.7 dB (ff_cold) |
+| mirror mismatch at the low reference | 20 samples at tt, 45 uA | id1_mismatch (>= 1.3 mA, mean less 3 sigma) | 1.355 mA | |
 
 The bias mirror's diode Mb is nine fingers of M1's size in three strings of
 three, so that its gate area is nine times one finger's while the ratio to M1
@@ -247,8 +249,10 @@ LVS and the C-only extraction, one row on the block alone at the four
 corners, and the rules bench of `layout/rules.py` with its two rows. Each
 last `signoff run` on this release ended SIGNOFF PASS: zero DRC errors, an
 LVS match and every row met, and in core.toml and tank.toml a planted layout
-fault caught (the coupling capacitors' gate swap in the core, and the bank
-switch's well ring left out of the tank, which LVS catches).
+fault caught (in the core the input pair's gate taps on the other half's
+bus, `tests/faults/core_gate_swap.patch`; in the tank the ntap ring that ties
+the bank switch's NWell to vdd left out, `tests/faults/tank_well_tie.patch`;
+LVS catches both).
 
 | Configuration | Row | Limit | Figures over the corners | Source |
 |---|---|---|---|---|
@@ -290,10 +294,10 @@ through the sign-off's corner header and extracted netlist: the input stage
 with its outputs held at AC ground, the tank with Ld and the mixer load in
 each range, and the cascodes with the tank driven by a current at dp. It then
 runs the model and the transistor amplifier side by side. In the sign-off
-run of section 3, the model agrees with the extracted-core amplifier on
+run of section 3, the model agrees with the amplifier on the extracted blocks on
 high-gain gain at 2.45 GHz within 0.004 dB at every corner, and its
 high-gain IIP3, read on its two-tone output where the products have a slope
-of 3, is 5.3 dBm at tt (model). The two-tone run of the extracted core at tt
+of 3, is 5.3 dBm at tt (model). The two-tone run on the extracted blocks at tt
 (`make twotone`, outside CI, on this release) reads 3.6 dBm. The equations, the
 parameters at every corner and the model's S11, noise figure and low-gain
 P1dB against the transistors are in the datasheet, section 11.
