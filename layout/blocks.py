@@ -42,6 +42,17 @@ NWELL = 0.24        # NWell beyond an ntap1
 # =============================================================================
 # Sheet
 # =============================================================================
+def cut_grid(x1, y1, x2, y2, size, space):
+    """Lower-left corners of square cuts centred in a box, as many as fit."""
+    pitch = size + space
+    columns = max(1, int((x2 - x1 + space) / pitch + 1e-6))
+    rows = max(1, int((y2 - y1 + space) / pitch + 1e-6))
+    x0 = (x1 + x2 - columns * pitch + space) / 2
+    y0 = (y1 + y2 - rows * pitch + space) / 2
+    return [(x0 + column * pitch, y0 + row * pitch)
+            for column in range(columns) for row in range(rows)]
+
+
 class Sheet:
     """One top cell drawn from the kit's PCells, in um."""
 
@@ -63,15 +74,8 @@ class Sheet:
 
     def vias(self, cut, x1, y1, x2, y2, size, space):
         """Array of square cuts centred in a box, as many as fit."""
-        pitch = size + space
-        columns = max(1, int((x2 - x1 + space) / pitch + 1e-6))
-        rows = max(1, int((y2 - y1 + space) / pitch + 1e-6))
-        x0 = (x1 + x2 - columns * pitch + space) / 2
-        y0 = (y1 + y2 - rows * pitch + space) / 2
-        for column in range(columns):
-            for row in range(rows):
-                x, y = x0 + column * pitch, y0 + row * pitch
-                self.box(cut, x, y, x + size, y + size)
+        for x, y in cut_grid(x1, y1, x2, y2, size, space):
+            self.box(cut, x, y, x + size, y + size)
 
     def stack(self, x1, y1, x2, y2, bottom, top):
         """Metal pads over a box on every level from bottom to top, with cut arrays."""

@@ -2,10 +2,16 @@
 # layout/tw_core.py  drawn core placed from the kit's PCells
 # -----------------------------------------------------------------------------
 
+import os
 import struct
+import sys
 import zlib
 
 import pya
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+from blocks import cut_grid  # noqa: E402
 
 # =============================================================================
 # Device sizes
@@ -101,15 +107,8 @@ def label(name, x, y, left, right=None):
 
 def vias(name, x1, y1, x2, y2, size, space, mirror=False):
     """Array of square vias centred in a box."""
-    pitch = size + space
-    columns = max(1, int((x2 - x1 + space) / pitch + 1e-6))
-    rows = max(1, int((y2 - y1 + space) / pitch + 1e-6))
-    x0 = (x1 + x2 - columns * pitch + space) / 2
-    y0 = (y1 + y2 - rows * pitch + space) / 2
-    for column in range(columns):
-        for row in range(rows):
-            x, y = x0 + column * pitch, y0 + row * pitch
-            box(name, x, y, x + size, y + size, mirror=mirror)
+    for x, y in cut_grid(x1, y1, x2, y2, size, space):
+        box(name, x, y, x + size, y + size, mirror=mirror)
 
 
 METALS = ["m1", "m2", "m3", "m4", "m5", "tm1"]
