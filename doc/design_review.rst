@@ -309,7 +309,8 @@ every block but the inductors drawn and extracted.
        swb, pd), each with its reason. The tank peak fell from 2.436 to
        2.319 GHz, so Ld went from 15.1 to 13.6 nH and the bank was
        re-centred (Design failures, section 21). The model bench's blocks
-       hold the route loads too.
+       hold the route loads too. Once each block was drawn, its own loads
+       went and its extracted wiring stands in; the top level's stay.
      - every lna row, all met: tank peak 2.441 GHz at tt, gain_hg 21.97 dB
        and NF 3.06 dB at worst (ss_hot), model_gain 0.0036 dB at worst
        (ff_cold).
