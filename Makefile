@@ -33,10 +33,15 @@ signoff: layout model
 	done
 
 # every drawn block's GDS, one script a block
+# Each KLayout run gets a temporary folder of its own, because the kit's PCell
+# library writes and then deletes a fixed file name in it (bondpad_code_pre.py),
+# and two builds at once, as the faults check runs them, race on that file.
 layout:
 	@mkdir -p build/layout
 	@for cell in $(LAYOUTS); do \
-	  $(KLAYOUT) -r layout/$$cell.py -rd out=build/layout/$$cell.gds || exit 1; \
+	  tmp=$$(mktemp -d) || exit 1; \
+	  TMPDIR=$$tmp $(KLAYOUT) -r layout/$$cell.py -rd out=build/layout/$$cell.gds; status=$$?; \
+	  rm -rf $$tmp; [ $$status -eq 0 ] || exit 1; \
 	done
 
 # Verilog-A model, compiled from source for the model bench
@@ -48,7 +53,9 @@ model:
 picture:
 	@mkdir -p build/layout
 	@for cell in $(LAYOUTS); do \
-	  $(KLAYOUT) -r layout/$$cell.py -rd out=build/layout/$$cell.gds -rd png=doc/$$cell.png || exit 1; \
+	  tmp=$$(mktemp -d) || exit 1; \
+	  TMPDIR=$$tmp $(KLAYOUT) -r layout/$$cell.py -rd out=build/layout/$$cell.gds -rd png=doc/$$cell.png; \
+	  status=$$?; rm -rf $$tmp; [ $$status -eq 0 ] || exit 1; \
 	done
 
 tables:

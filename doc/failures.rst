@@ -468,3 +468,16 @@ Metal2 that ended at the edge of each Via1 (M2.c1). One pSD now covers the P
 row, and every Via1 gets its Metal2 endcap. The first tw_tank ended the bank
 switch's poly gate straps 0.1 um past its last contacts, which the deck
 flagged at the straps' ends; they now run 0.2 um past.
+
+29. Two layout builds at once raced on the kit's temporary file
+================================================================
+
+The first ``.ci/run`` of this release on a clean clone ended SIGNOFF FAIL on
+signoff/lna.toml: the faults check builds ``make layout`` in a copy for each
+planted fault at once, and the mode fault's build stopped in the kit's PCell
+library with "No such file or directory: '/tmp/bondpad_code_pre.py'". The
+library writes a preprocessed module under that fixed name in the temporary
+folder, loads it and deletes it, so a second KLayout starting at the same
+time found it gone. The same run in the work tree had passed by chance.
+``make layout`` and ``make picture`` now give each KLayout run a temporary
+folder of its own (TMPDIR from mktemp).
