@@ -320,6 +320,14 @@ plots and tables from the last full run of `signoff/lna.toml` and the
 two-tone run; like `make tables`, it needs matplotlib, which CI does not
 install.
 
+`.ci/run` on a clean clone of this release, with an empty HOME on this 8-core
+machine, took 39 minutes (2358 s) and ended green, every configuration
+SIGNOFF PASS. Of that, the spec check of `signoff/lna.toml` took 30 minutes,
+where the wake and p1db benches take 8 to 15 minutes a corner on the
+extracted blocks, and its faults check 6 minutes. The figures of its run of
+`signoff/lna.toml` are the same as those of section 3. A 2-core machine was
+not measured.
+
 The specification asks for no logic, so the project holds no logic, no logic
 testbench and no OpenROAD flow.
 
