@@ -32,7 +32,8 @@ signoff: layout model
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
 
-# every drawn block's GDS, one script a block
+# every drawn block's GDS, one script a block; with PICTURE=1 each script also
+# draws its picture into doc/
 # Each KLayout run gets a temporary folder of its own, because the kit's PCell
 # library writes and then deletes a fixed file name in it (bondpad_code_pre.py),
 # and two builds at once, as the faults check runs them, race on that file.
@@ -40,8 +41,9 @@ layout:
 	@mkdir -p build/layout
 	@for cell in $(LAYOUTS); do \
 	  tmp=$$(mktemp -d) || exit 1; \
-	  TMPDIR=$$tmp $(KLAYOUT) -r layout/$$cell.py -rd out=build/layout/$$cell.gds; status=$$?; \
-	  rm -rf $$tmp; [ $$status -eq 0 ] || exit 1; \
+	  TMPDIR=$$tmp $(KLAYOUT) -r layout/$$cell.py -rd out=build/layout/$$cell.gds \
+	    $(if $(PICTURE),-rd png=doc/$$cell.png); \
+	  status=$$?; rm -rf $$tmp; [ $$status -eq 0 ] || exit 1; \
 	done
 
 # Verilog-A model, compiled from source for the model bench
@@ -51,12 +53,7 @@ model:
 
 # each block's picture for doc/, drawn by its own script
 picture:
-	@mkdir -p build/layout
-	@for cell in $(LAYOUTS); do \
-	  tmp=$$(mktemp -d) || exit 1; \
-	  TMPDIR=$$tmp $(KLAYOUT) -r layout/$$cell.py -rd out=build/layout/$$cell.gds -rd png=doc/$$cell.png; \
-	  status=$$?; rm -rf $$tmp; [ $$status -eq 0 ] || exit 1; \
-	done
+	@$(MAKE) --no-print-directory layout PICTURE=1
 
 tables:
 	$(PYTHON) sizing/gmid.py build --plot
