@@ -321,12 +321,15 @@ two-tone run; like `make tables`, it needs matplotlib, which CI does not
 install.
 
 `.ci/run` on a clean clone of this release, with an empty HOME on this 8-core
-machine, took 39 minutes (2358 s) and ended green, every configuration
-SIGNOFF PASS. Of that, the spec check of `signoff/lna.toml` took 30 minutes,
-where the wake and p1db benches take 8 to 15 minutes a corner on the
-extracted blocks, and its faults check 6 minutes. The figures of its run of
-`signoff/lna.toml` are the same as those of section 3. A 2-core machine was
-not measured.
+machine, took 26 minutes (1586 s) and ended green, every configuration
+SIGNOFF PASS. Of that, the spec check of `signoff/lna.toml` took 21 minutes
+(1238 s), where the wake and p1db benches are the longest, and its faults
+check 4 minutes (215 s). An earlier clean-clone run of the same circuits and
+benches, before the README's last edits and the Makefile's picture target
+was folded into its layout target, took 39 minutes (2358 s), its spec check 30 minutes; the cause of
+the difference was not examined, so expect 26 to 39 minutes here. The
+figures of both runs of `signoff/lna.toml` are the same as those of section
+3. A 2-core machine was not measured.
 
 The specification asks for no logic, so the project holds no logic, no logic
 testbench and no OpenROAD flow.
