@@ -326,8 +326,9 @@ SIGNOFF PASS. Of that, the spec check of `signoff/lna.toml` took 21 minutes
 (1238 s), where the wake and p1db benches are the longest, and its faults
 check 4 minutes (215 s). An earlier clean-clone run of the same circuits and
 benches, before the README's last edits and the Makefile's picture target
-was folded into its layout target, took 39 minutes (2358 s), its spec check 30 minutes; the cause of
-the difference was not examined, so expect 26 to 39 minutes here. The
+was folded into its layout target, took 39 minutes (2358 s), its spec
+check 30 minutes; the cause of the difference was not examined, so expect
+26 to 39 minutes here. The
 figures of both runs of `signoff/lna.toml` are the same as those of section
 3. A 2-core machine was not measured.
 
