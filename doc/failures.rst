@@ -448,8 +448,8 @@ layout, reads 27.9 mV at tt and 25.4 to 30.3 mV over the corners (``signoff
 run signoff/casbias.toml``), because the icas copy of tw_biasgen draws about
 28 uA (24.7 to 31.0 uA over the corners in ``signoff run
 signoff/biasgen.toml``). The lower drop leaves M3 more headroom, not less, so
-no device changed; the row vcas_drop keeps vcas within 60 mV of vdd, and the
-P1 line now gives the measured drop.
+no device changed; the row casbias_drop of that configuration keeps vcas 15 to
+60 mV below vdd, and the P1 line now gives the measured drop.
 
 27. Via arrays broke the array spacing rule
 ===========================================

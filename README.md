@@ -60,8 +60,9 @@ load anywhere from 120 to 180 fF a side (rows flat_hg_load and step_load).
 
 Every row of the specification's limits and the project's own rows are listed
 below with the tt figure and the worst figure over the corners tt, ss_hot,
-ff_cold and ss_cold. The figures come from one `signoff run signoff/lna.toml`
-of this release, which ended SIGNOFF PASS. In that run every drawn block
+ff_cold and ss_cold. The figures come from `signoff run signoff/lna.toml -j 7`
+in the work tree of this release, which ended SIGNOFF PASS; the clean-clone
+runs of `.ci/run` in section 8 gave the same figures. In that run every drawn block
 (`tw_core`, `tw_tank`, `tw_biasgen`, `tw_casbias` and `tw_mode`) is simulated
 as extracted from its layout with capacitance, and the four inductors on the
 schematic; the top level's routes between blocks keep their estimated wire
@@ -144,8 +145,9 @@ own half's gate, in the schematic and the drawn core alike
 (`tests/faults/cc_own_gate.patch`), LVS still matches, the model's agreement
 row still passes, and the model's own gain row fails. With the reference
 switch's gate tied to vss, in the schematic and the drawn bias generator
-alike (`tests/faults/ref_switch_on.patch`), the amplifier works when on, but the reference current flows to vss when off, and the off
-row fails at about 50 uA.
+alike (`tests/faults/ref_switch_on.patch`), the amplifier works when on, but
+the reference current flows to vss when off, and the off row fails at about
+50 uA.
 
 Each block's shortest testbench was also run once at the crossings of the
 ranges outside the four corners, by `make crossings`. The corners and results
@@ -315,8 +317,8 @@ the crossings outside CI and rewrites the results table of Thorn-wren at the
 crossings of the ranges. `make twotone` runs the two-tone transient of the
 transistors at tt, outside CI. `make rc` runs the noise and ac testbenches on
 the blocks extracted with RC and with C only, outside CI, and rewrites the
-results table of Thorn-wren RC record, section 2. `make datasheet` redraws the datasheet's
-plots and tables from the last full run of `signoff/lna.toml` and the
+results table of Thorn-wren RC record, section 2. `make datasheet` redraws
+the datasheet's plots and tables from the last full run of `signoff/lna.toml` and the
 two-tone run; like `make tables`, it needs matplotlib, which CI does not
 install.
 
@@ -328,9 +330,8 @@ check 4 minutes (215 s). An earlier clean-clone run of the same circuits and
 benches, before the README's last edits and the Makefile's picture target
 was folded into its layout target, took 39 minutes (2358 s), its spec
 check 30 minutes; the cause of the difference was not examined, so expect
-26 to 39 minutes here. The
-figures of both runs of `signoff/lna.toml` are the same as those of section
-3. A 2-core machine was not measured.
+26 to 39 minutes here. The figures of both runs of `signoff/lna.toml` are the
+same as those of section 3. A 2-core machine was not measured.
 
 The specification asks for no logic, so the project holds no logic, no logic
 testbench and no OpenROAD flow.
