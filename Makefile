@@ -5,20 +5,18 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/lna.toml
-BENCHES := tran ac sp noise p1db power startup cm off wake model
+BENCHES := wake p1db model model_p1db tran ac sp noise power startup cm off
+JOBS    ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 LAYOUTS := $(patsubst layout/%.py,%,$(wildcard layout/tw_*.py))
 
 .PHONY: sim test pytest signoff tables clean layout picture crossings model twotone datasheet rc
 
-# every bench at tt, then the results table
+# every bench at tt side by side, then the results table
 sim: layout model
-	@for bench in $(BENCHES); do \
-	  $(SIGNOFF) sim $(CONFIG) $$bench --corner tt || exit 1; \
-	done
-	@echo; head -n 2 build/signoff/lna.sim.tran/spec/table.md
-	@for bench in $(BENCHES); do tail -n +3 build/signoff/lna.sim.$$bench/spec/table.md; done
+	@$(SIGNOFF) sim $(CONFIG) $(BENCHES) --corner tt -j $(JOBS) --out build/signoff/sim
+	@echo; cat build/signoff/sim/spec/table.md
 
 test: pytest signoff
 

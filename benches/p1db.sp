@@ -1,9 +1,12 @@
 Thorn-wren input compression, low gain
 *-------------------------------------------------------------------------------
-* p1db.sp  2.45 GHz amplitude staircase, -30 to +2 dBm in 1 dB steps
+* p1db.sp  2.45 GHz amplitude staircase, -35 to -2 dBm
 *-------------------------------------------------------------------------------
-* Each step holds 48 periods (19.59 ns) so the gate bias, filtered by Rb and
-* Cc over about 12 ns, can follow the rectified signal.
+* Steps of 5 dB to -10 dBm, then of 1 dB. Each step holds 48 periods (19.59 ns),
+* and the gate bias, which follows the rectified signal over about 20 ns, still
+* drifts at its end, so the figure depends on the rate at which the drive rises
+* near the 1 dB point. Shorter steps, or a time step above 6 ps, moved the
+* figure by 0.1 to 0.3 dB.
 .include cells/tw_core.sp
 .include cells/tw_lna.sp
 .include benches/mixer_load.sp
@@ -13,7 +16,8 @@ Thorn-wren input compression, low gain
 
 .param f0 = 2.45e9
 .param tstep = {48/f0}
-.param pstart = -30
+.param pstart = -35
+.param pknee = -15
 * EMF of 0 dBm available from 100 ohm
 .param emf0 = 0.894427
 
@@ -22,7 +26,7 @@ Vdd   vdd 0 {vdd}
 Iref  vdd iref {iref_dc}
 
 * floating 100 ohm source, stepped amplitude
-Bemf  emfp emfn v = emf0 * pow(10, (pstart + floor(time / tstep)) / 20) * sin(2 * pi * f0 * time)
+Bemf  emfp emfn v = emf0 * pow(10, min(pstart + 5 * floor(time / tstep), pknee + floor(time / tstep)) / 20) * sin(2 * pi * f0 * time)
 Rsp   emfp sp 50 noisy=0
 Rsn   emfn inn 50 noisy=0
 Vip   sp inp 0
@@ -38,12 +42,12 @@ Ren   ensrc en 1k
 Xdut  inp inn outp outn hg en iref vdd 0 tw_lna
 Xload outp outn 0 mixer_load c={cload}
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 .control
 * M1's current leaves its source through Ls (its mean) and the source
 * (the signal), so both are probed outside the drawn core.
 save v(emfp) v(emfn) v(inp) v(inn) v(outp) v(outn) i(vip) @r.xdut.xls_p.r1[i]
-tran 6p 646.54n 0 6p
+tran 6p 274.3n 0 6p
 let emf = v(emfp) - v(emfn)
 let vin = v(inp) - v(inn)
 let vout = v(outp) - v(outn)

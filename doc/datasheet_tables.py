@@ -19,39 +19,64 @@ FIGURE  = re.compile(r"([a-z0-9_]+) = (\S+)")
 
 # model parameters in datasheet order: printed name, symbol, unit
 PARAMETERS = [
-    ("par_gin_ms",          "Gin",        "mS"),
-    ("par_cin_ff",          "Cin",        "fF"),
-    ("par_lin_nh",          "Lin",        "nH"),
-    ("par_rin_ohm",         "rin",        "ohm"),
-    ("par_gm_ms",           "gm",         "mS"),
-    ("par_cm_ff",           "Cm",         "fF"),
-    ("par_k3in_per_ma2",    "k3in",       "1/mA^2"),
-    ("par_g22_us",          "G22",        "uS"),
-    ("par_c22_ff",          "C22",        "fF"),
-    ("par_gt_hg_us",        "Gt (HG)",    "uS"),
-    ("par_ct_hg_ff",        "Ct (HG)",    "fF"),
-    ("par_lt_hg_nh",        "Lt (HG)",    "nH"),
-    ("par_rt_hg_ohm",       "rt (HG)",    "ohm"),
-    ("par_gt_lg_us",        "Gt (LG)",    "uS"),
-    ("par_ct_lg_ff",        "Ct (LG)",    "fF"),
-    ("par_lt_lg_nh",        "Lt (LG)",    "nH"),
-    ("par_rt_lg_ohm",       "rt (LG)",    "ohm"),
-    ("par_vedge_v",         "vedge",      "V"),
-    ("par_gedge_ms",        "gedge",      "mS"),
-    ("par_sedge_mv",        "sedge",      "mV"),
-    ("par_en_nv",           "en",         "nV/rtHz"),
-    ("par_idc_ma",          "ID1",        "mA"),
+    ("par_gin_ms",          "Gin",          "mS"),
+    ("par_cin_ff",          "Cin",          "fF"),
+    ("par_lin_nh",          "Lin",          "nH"),
+    ("par_rin_ohm",         "rin",          "ohm"),
+    ("par_gm_ms",           "gm",           "mS"),
+    ("par_cm_ff",           "Cm",           "fF"),
+    ("par_fp_ghz",          "fp",           "GHz"),
+    ("par_ilim_ma",         "ilim",         "mA"),
+    ("par_qlim",            "qlim",         ""),
+    ("par_g22_us",          "G22",          "uS"),
+    ("par_c22_ff",          "C22",          "fF"),
+    ("par_gt_hg_us",        "Gt (HG)",      "uS"),
+    ("par_ct_hg_ff",        "Ct (HG)",      "fF"),
+    ("par_lt_hg_nh",        "Lt (HG)",      "nH"),
+    ("par_rt_hg_ohm",       "rt (HG)",      "ohm"),
+    ("par_gt_lg_us",        "Gt (LG)",      "uS"),
+    ("par_ct_lg_ff",        "Ct (LG)",      "fF"),
+    ("par_lt_lg_nh",        "Lt (LG)",      "nH"),
+    ("par_rt_lg_ohm",       "rt (LG)",      "ohm"),
+    ("par_vedge_v",         "vedge",        "V"),
+    ("par_gedge_ms",        "gedge",        "mS"),
+    ("par_sedge_mv",        "sedge",        "mV"),
+    ("par_en_nv",           "en",           "nV/rtHz"),
+    ("par_in_pa",           "in",           "pA/rtHz"),
+    ("par_gcor_ms",         "gcor",         "mS"),
+    ("par_ccor_ff",         "ccor",         "fF"),
+    ("par_ion_ma",          "ion",          "mA"),
+    ("par_kgm",             "kgm",          ""),
+    ("par_kgin",            "kgin",         ""),
+    ("par_rref_kohm",       "rref",         "kohm"),
+    ("par_vhead_v",         "vhead",        "V"),
+    ("par_shead_mv",        "shead",        "mV"),
+    ("par_khead_per_v",     "khead",        "1/V"),
+    ("par_twake_ns",        "twake",        "ns"),
+    ("par_idc_ma",          "ID1",          "mA"),
+    ("par_nfmin_db",        "NFmin",        "dB"),
+    ("par_rn_ohm",          "Rn",           "ohm"),
+    ("par_zopt_re_ohm",     "Re Zopt",      "ohm"),
+    ("par_zopt_im_ohm",     "Im Zopt",      "ohm"),
 ]
 
-# model figures beside the transistors': label, model, transistors, unit
+# model figures beside the transistors': label, model's (bench, figure),
+# transistors' (bench, figure) or None, unit; a bench of kind "post" is a
+# deck whose figures its post command printed
 AGREEMENT = [
-    ("HG gain at 2.45 GHz",   "gain_hg_db",   "gain_hg_tr_db", "dB"),
-    ("LG gain at 2.45 GHz",   "gain_lg_db",   "gain_lg_tr_db", "dB"),
-    ("HG S11, worst in band", "s11_hg_db",    "s11_hg_tr_db",  "dB"),
-    ("LG S11, worst in band", "s11_lg_db",    "s11_lg_tr_db",  "dB"),
-    ("HG noise figure",       "nf_hg_db",     "nf_hg_tr_db",   "dB"),
-    ("LG input P1dB",         "ip1db_lg_dbm", None,            "dBm"),
-    ("HG IIP3",               "iip3_hg_dbm",  None,            "dBm"),
+    ("HG gain at 2.45 GHz",       ("model", "gain_hg_db"),   ("model", "gain_hg_tr_db"),   "dB"),
+    ("LG gain at 2.45 GHz",       ("model", "gain_lg_db"),   ("model", "gain_lg_tr_db"),   "dB"),
+    ("HG gain error at 1 GHz",    ("model", "gain_err_1g_db"),  None,                       "dB"),
+    ("HG gain error at 10 GHz",   ("model", "gain_err_10g_db"), None,                       "dB"),
+    ("HG S11, worst in band",     ("model", "s11_hg_db"),    ("model", "s11_hg_tr_db"),    "dB"),
+    ("LG S11, worst in band",     ("model", "s11_lg_db"),    ("model", "s11_lg_tr_db"),    "dB"),
+    ("HG NF from 50 ohm",         ("model", "nf_r50_db"),    ("model", "nf_r50_tr_db"),    "dB"),
+    ("HG NF from 100 ohm",        ("model", "nf_hg_db"),     ("model", "nf_hg_tr_db"),     "dB"),
+    ("HG NF from 200 ohm",        ("model", "nf_r200_db"),   ("model", "nf_r200_tr_db"),   "dB"),
+    ("LG input P1dB",             ("model_p1db", "ip1db_lg_dbm"),
+                                  ("model_p1db", "ip1db_lg_tr_dbm"),                      "dBm"),
+    ("HG IIP3",                   ("model", "iip3_hg_dbm"),  None,                         "dBm"),
+    ("Wake-up",                   ("model", "wake_ns"),      ("post:wake", "wake_ns"),     "ns"),
 ]
 
 
@@ -221,20 +246,26 @@ def parameters(spec, corners):
     return rst_table(["Parameter", "Unit"] + corners, lines)
 
 
+def agreement_figure(spec, source, corner):
+    bench, name = source
+    if bench.startswith("post:"):
+        return read_bench(spec, bench.removeprefix("post:"), corner, name)
+    printed = read_printed(spec, bench, corner)
+    if name not in printed:
+        raise TableError(f"{bench} at {corner} printed no {name}")
+    return printed[name]
+
+
 def agreement(spec, corners):
-    printed = {corner: read_printed(spec, "model", corner) for corner in corners}
     lines = []
     for label, model, circuit, unit in AGREEMENT:
         cells = [label, unit]
         for corner in corners:
-            if circuit is None and model == "ip1db_lg_dbm":
-                theirs = read_bench(spec, "p1db", corner, "ip1db_lg_dbm")
-            elif circuit is None:
-                theirs = None
-            else:
-                theirs = printed[corner][circuit]
-            ours = printed[corner][model]
-            cells.append(f"{ours:.2f}" + (f" / {theirs:.2f}" if theirs is not None else ""))
+            ours = agreement_figure(spec, model, corner)
+            text = f"{ours:.2f}"
+            if circuit is not None:
+                text += f" / {agreement_figure(spec, circuit, corner):.2f}"
+            cells.append(text)
         lines.append(cells)
     return rst_table(["Figure (model / transistors)", "Unit"] + corners, lines)
 

@@ -180,10 +180,10 @@ every block but the inductors drawn and extracted.
        ``twotone``. A cubic matched to the output block's 1 dB point read
        the intercept 11 dB low (Design failures, section 16).
      - model at every corner and ``make twotone``: where the products have a
-       slope of 3 the high-gain IIP3 is 5.3 dBm on the model at tt (4.7 dBm
-       at worst, ss_cold) and 3.6 dBm on the extracted core at tt. Both
-       readings fall near the edge, to -7.3 dBm on the model at -19 dBm a
-       tone and -7.7 dBm on the transistors at -21 dBm.
+       slope of 3 the high-gain IIP3 is 3.75 dBm on the model at tt
+       (2.72 dBm at worst, ss_cold) and 3.6 dBm on the extracted blocks at
+       tt. Both readings fall near the edge, to -7.3 dBm on the model at
+       -19 dBm a tone and -7.7 dBm on the transistors at -21 dBm.
    * - R4-5
      - The only model row compares the model with the transistors, which
        share one circuit, so a circuit slip moves both and no row fails.
@@ -276,14 +276,58 @@ every block but the inductors drawn and extracted.
      - power, noise and sp at every corner: ID1 1.33 mA at worst (ss_hot,
        45 uA), NF 3.17 dB (ss_hot, 45 uA), S11 -13.95 dB HG and -13.78 dB
        LG (ff_cold, 55 uA).
-   * - R5-8 to R5-11
-     - The model: one noise source fitted at 100 ohm only, a held cubic for
-       low-gain compression, no supply or enable, and a transadmittance that
-       grows with frequency.
-     - high to low
-     - Open: the model's repairs are a later step of the work. The
-       datasheet and the README say that the model has no enable pin.
-     - none yet.
+   * - R5-8
+     - The model's noise was one voltage source fitted with 100 ohm
+       attached, so from other sources it went the wrong way: 2.34 dB
+       against 3.02 dB from 50 ohm, 2.63 against 2.11 dB from 200 ohm (tt).
+     - high
+     - A noise two-port at the model's input: a series voltage and a pin
+       current correlated with it, fitted from the input block's
+       short-circuit output noise with four sources a side (25, 50 and
+       100 ohm and 50 + j50 ohm at 2.45 GHz). Own row model_nf_source, at
+       most 0.3 dB, every corner.
+     - model bench at every corner: model against transistors 3.124 and
+       3.121 dB from 50 ohm, 2.238 and 2.234 dB from 200 ohm at tt;
+       model_nf_source 0.0042 dB at worst. The fitted two-port has NFmin
+       1.14 dB, Rn 34.5 ohm and Zopt 211 + j109 ohm differential at tt.
+   * - R5-9
+     - The model's low-gain compression was a cubic held at its peak,
+       fitted on data that stopped at -6 dBm: P1dB 1.6 dB early and
+       5.66 dB of compression at 0 dBm against 2.23 dB.
+     - medium
+     - The output current compresses as x (1 + (x/ilim)^2)^(-qlim), fitted
+       on an input-block staircase to +2 dBm; the output edge acts in
+       high gain only (Design failures, section 30). Own row model_p1db, at
+       most 1 dB, every corner, in the command bench model_p1db, which
+       runs the p1db testbench's staircase on the model and the
+       transistors.
+     - model_p1db at every corner: -3.65 against -4.10 dBm at tt, 0.67 dB
+       at worst (ff_cold, -2.87 against -3.53 dBm). The high-gain IIP3
+       of the model is 3.75 dBm at tt, against 3.6 dBm from ``make
+       twotone`` on the transistors.
+   * - R5-10
+     - The model had no supply or enable: 17 dB of gain at 0.15 V, and no
+       supply current.
+     - medium
+     - The model has tw_lna's pins (en and iref as well). It draws the
+       supply current of the input block's operating point, follows the
+       reference current into iref, loses its bias below a headroom
+       fitted from a supply sweep of the input block, and wakes through
+       eight equal lags fitted to the input block's bias current after
+       the enable edge.
+     - model bench: the wake testbench run on the model reads 105 ns at
+       tt against 106 ns on the transistors, 130 against 126 ns at
+       ss_cold. Known-answer tests on the compiled model: off with en low,
+       over 20 dB of gain lost at 0.15 V.
+   * - R5-11
+     - The transadmittance gm + jwCm grew with frequency, and the gain was
+       2.4 dB high at 10 GHz.
+     - low
+     - A pole in the transadmittance, fitted over 1 to 10 GHz on the input
+       block (18.2 GHz at tt).
+     - model bench at every corner: the high-gain gain is within 0.02 dB
+       at 1 GHz and 0.31 to 0.37 dB low at 10 GHz; 0.37 dB at worst over
+       1 to 10 GHz in both ranges.
    * - R5-12
      - A change of hg kicks the outputs' common mode through the bank
        switch's gate charge.
@@ -349,8 +393,12 @@ every block but the inductors drawn and extracted.
      - A model P1dB row inside the model bench would put the transistor
        staircase into every rerun of the model fault.
      - low
-     - Open: it belongs to the model's repairs.
-     - none yet.
+     - The comparison is the command bench model_p1db, which no planted
+       fault names; it runs the transistors' staircase beside its block
+       runs. The staircase itself went from 33 to 14 steps (Design
+       failures, section 31).
+     - model_p1db at tt in 175 s; the p1db testbench in 137 s a corner,
+       against 545 s before.
    * - P10-5
      - Eleven decks named the source's negative node en, so a port en
        wired by name would have joined the enable to the input.

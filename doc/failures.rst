@@ -481,3 +481,48 @@ folder, loads it and deletes it, so a second KLayout starting at the same
 time found it gone. The same run in the work tree had passed by chance.
 ``make layout`` and ``make picture`` now give each KLayout run a temporary
 folder of its own (TMPDIR from mktemp).
+
+30. The model's low-gain compression came 1 dB early
+====================================================
+
+With the output edge fitted on the output block in high gain and acting in
+both ranges, the model's low-gain P1dB read -5.14 dBm at tt against
+-4.10 dBm on the transistors, 1.04 dB early. Without the edge it read
+-3.65 dBm. In low gain the tank is four times more conductive, and the
+output block, driven by a current at dp, reaches the cascodes' edge only with
+a drive above ID1, which the input pair cannot deliver (with 4 mA of drive
+the current source forced dp up). Run in low gain with a drive up to ID1, the
+output block stayed within 0.04 dB of linear, so the edge now acts in high
+gain only. The first fit of the input compression, Rapp's limiter with a free
+sharpness, followed the staircase within 0.04 dB but set the lowest-order
+term at the fifth order, and the two-tone run found no slope of 3. The
+compression is now x (1 + (x/ilim)^2)^(-qlim), within 0.1 to 0.19 dB of the
+input block over the corners, with a third-order term (model IIP3 3.75 dBm
+at tt against 3.6 dBm on the transistors).
+
+31. The low-gain staircase was too long to rerun
+================================================
+
+The p1db testbench stepped from -30 to +2 dBm in 1 dB steps of 48 periods at
+6 ps, 646 ns of transient and about 545 s a corner, most of ``make sim``.
+Steps of 24 or 32 periods moved ip1db_lg by +0.22 and +0.13 dB at tt, and a
+15 ps time step by +0.26 dB, because the gate bias still drifts at the end
+of each step, so the figure depends on how fast the drive rises near the
+1 dB point. The staircase now takes 5 dB steps to -10 dBm and 1 dB steps to
+-2 dBm, 14 steps of 48 periods, at 6 ps with the KLU solver: 137 s a corner.
+Against the old staircase, ip1db_lg moved from -4.1004 to -4.0972 dBm at
+tt, -4.9293 to -4.9253 at ss_hot, -3.5372 to -3.5343 at ff_cold and
+-5.6686 to -5.6620 at ss_cold (``signoff sim signoff/lna.toml p1db`` at
+each corner, work tree), under 0.01 dB everywhere.
+
+32. make sim stays above three minutes
+======================================
+
+``make sim`` ran its benches one after another in 9 min 30 s at tt. Run side
+by side on eight cores it takes 6 min 57 s, and the wake testbench sets that
+time: two whole amplifiers, one always on as the reference, for 1110 ns at
+20 ps steps, because the wake row's limit is 1000 ns. Alone under the same
+load it ran 313 s. The KLU solver, which cut the p1db staircase from 0.75 to
+0.46 s a nanosecond, made the wake testbench no faster (365 s), and 40 ps
+steps (198 s) damped both tanks so much that the always-on gain read 3 dB low
+and the wake-up moved by two periods, so neither was taken.

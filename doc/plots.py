@@ -12,12 +12,14 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError                                      # noqa: E402
-from measure.ac import db, gain_db, ratio                             # noqa: E402
+from measure.ac import db, ratio                                     # noqa: E402
 from measure.noise import RS, noise_figure_db                         # noqa: E402
 from measure.p1db import staircase_gain                               # noqa: E402
 from measure.rawfile import read_plot                                 # noqa: E402
 from measure.sp import BAND, edwards_sinsky_mu, gamma_in, load, rollett_k  # noqa: E402
+from measure.tran import rising_edge                                  # noqa: E402
 from measure.twotone import intercept, step_levels                    # noqa: E402
+from measure.wake import gap_db                                       # noqa: E402
 from model.bench import P1DB_PERIODS, P1DB_STEP, TWOTONE              # noqa: E402
 
 SPEC         = ROOT / "build/signoff/lna/spec"
@@ -27,6 +29,7 @@ CORNER       = "tt"
 
 F0           = 2.45e9
 AC_SWEEP     = (1e9, 4e9)
+GAIN_SWEEP   = (1e9, 10e9)
 
 # staircase of benches/p1db.sp and step of records/twotone.toml
 STEP         = 19.591836735e-9
@@ -48,22 +51,25 @@ def run_folder(spec, bench):
     return folder
 
 
-def ac_gain(spec):
-    plot = read_plot(run_folder(spec, "ac") / "ac.raw")
-    curves = {}
-    for mode in ("hg", "lg"):
-        pins = {pin: plot.vector(f"{mode[0]}_{pin}") for pin in ("inp", "inn", "outp", "outn")}
-        curves[mode] = gain_db(pins)
-    return plot.scale, curves
-
-
-def model_gain(spec):
+def model_gain(spec, prefix):
+    """Gain curves of the model bench's small-signal run, model or transistors."""
     folder = run_folder(spec, "model")
     curves = {}
     for mode in ("hg", "lg"):
-        plot = read_plot(folder / f"model_{mode}.raw")
+        plot = read_plot(folder / f"{prefix}_{mode}.raw")
         curves[mode] = db(ratio(plot.vector("vout"), plot.vector("vin")))
     return plot.scale, curves
+
+
+def wake_gap(path, names):
+    """Time after the enable edge and the gain gap to the always-on amplifier, per period."""
+    plot = read_plot(path)
+    time = plot.real("time")
+    edge = rising_edge(time, plot.real(names[0]))
+    count = int(np.floor((time[-1] - edge) * F0))
+    vectors = [plot.real(name) for name in names[1:]]
+    gap, _ = gap_db(time, vectors, F0, edge, count)
+    return (np.arange(count) + 0.5) / F0, gap
 
 
 def noise_figure(spec):
@@ -97,8 +103,12 @@ def read_all(spec, transistors):
     if not Path(transistors).is_file():
         raise MeasureError(f"{transistors}: no such file")
     return {
-        "ac":            ac_gain(spec),
-        "model_ac":      model_gain(spec),
+        "model_tr":      model_gain(spec, "transistors"),
+        "model_ac":      model_gain(spec, "model"),
+        "wake":          wake_gap(run_folder(spec, "wake") / "wake.raw",
+                                  ("en", "emf", "vout", "on_emf", "on_vout")),
+        "model_wake":    wake_gap(run_folder(spec, "model") / "model_wake.raw",
+                                  ("en", "emf", "vout", "on_emf", "on_vout")),
         "noise":         noise_figure(spec),
         "sp":            s_parameters(spec),
         "p1db":          staircase(run_folder(spec, "p1db") / "p1db.raw", STEP, PERIODS),
@@ -126,12 +136,12 @@ def shade_band(axes):
 def gain_figure(plt, data):
     figure, axes = plt.subplots(figsize=SIZE)
     shade_band(axes)
-    for key, style, source in (("ac", "-", "transistors"), ("model_ac", "--", "model")):
+    for key, style, source in (("model_tr", "-", "transistors"), ("model_ac", "--", "model")):
         freq, curves = data[key]
         for mode in ("hg", "lg"):
             axes.plot(freq / 1e9, curves[mode], style, color=COLOURS[mode],
                       label=f"{LABELS[mode]}, {source}")
-    axes.set_xlim(AC_SWEEP[0] / 1e9, AC_SWEEP[1] / 1e9)
+    axes.set_xlim(GAIN_SWEEP[0] / 1e9, GAIN_SWEEP[1] / 1e9)
     axes.set_xlabel("Frequency (GHz)")
     axes.set_ylabel("Voltage gain (dB)")
     axes.grid(alpha=0.3)
@@ -227,6 +237,21 @@ def compression_figure(plt, data):
     return figure
 
 
+def wake_figure(plt, data):
+    figure, axes = plt.subplots(figsize=SIZE)
+    axes.axhspan(-0.5, 0.5, color="0.88", label="within 0.5 dB")
+    for key, style, source in (("wake", "-", "transistors"), ("model_wake", "--", "model")):
+        time, gap = data[key]
+        axes.plot(time * 1e9, gap, style, color=SOURCES[source], label=source)
+    axes.set_xlim(0, 300)
+    axes.set_ylim(-40, 5)
+    axes.set_xlabel("Time after the enable edge (ns)")
+    axes.set_ylabel("Gain less the always-on gain (dB)")
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=8)
+    return figure
+
+
 def draw(data, out, sources):
     import matplotlib
     matplotlib.use("Agg")
@@ -237,6 +262,7 @@ def draw(data, out, sources):
         "match_noise.png": (match_noise_figure, sources["spec"]),
         "stability.png":   (stability_figure, sources["spec"]),
         "compression.png": (compression_figure, f"{sources['spec']} and {sources['twotone']}"),
+        "wake.png":        (wake_figure, sources["spec"]),
     }
     for name, (build, source) in figures.items():
         figure = build(plt, data)

@@ -11,9 +11,12 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from model.bench import (BenchError, ONE_DB, block_netlist, cubic_level, edge_gain_db, fit_edge,
-                         fit_rc, fit_tank, one_db_level, subckt_body)
-from support import ROOT, figures as printed
+from model.bench import (NOISE_SOURCES, BenchError, block_netlist, check_staircase, edge_gain_db,
+                         failure_in, fit_edge, fit_headroom, fit_limiter, fit_noise, fit_pole,
+                         fit_rc, fit_tank, fit_wake, headroom, limiter_gain_db, output_noise,
+                         parameters, retarget, staircase_lines, subckt_body, two_port,
+                         wake_response)
+from support import ROOT
 
 F0 = 2.45e9
 
@@ -52,6 +55,22 @@ def test_rc_fit():
     assert cm == pytest.approx(270e-15, rel=1e-9)
 
 
+def test_pole_fit_recovers_its_elements():
+    freq = np.linspace(1.0e9, 10.0e9, 91)
+    w = 2 * np.pi * freq
+    y21 = (-24e-3 + 1j * w * 66e-15) / (1 + 1j * freq / 18e9)
+    gm, cm, fp = fit_pole(freq, y21)
+    assert gm == pytest.approx(-24e-3, rel=1e-6)
+    assert cm == pytest.approx(66e-15, rel=1e-6)
+    assert fp == pytest.approx(18e9, rel=1e-6)
+
+
+def test_pole_fit_needs_a_pole():
+    freq = np.linspace(1.0e9, 10.0e9, 91)
+    with pytest.raises(BenchError, match="no pole"):
+        fit_pole(freq, -24e-3 + 2j * np.pi * freq * 66e-15 * (1 + freq / 1e10))
+
+
 def test_fit_needs_points_in_band():
     freq = np.linspace(1.0e9, 2.0e9, 46)
     with pytest.raises(BenchError, match="fewer than five"):
@@ -59,39 +78,183 @@ def test_fit_needs_points_in_band():
 
 
 # =============================================================================
-# Compression points
+# Noise two-port
 # =============================================================================
 
-def cubic_gain_db(amplitude, k):
-    """Fundamental gain of x (1 + k x^2) driven by a tone of this amplitude."""
-    return 20 * np.log10(np.abs(1 + 0.75 * k * amplitude ** 2))
+BOLTZMANN = 1.380649e-23
+Y11 = 24.9e-3 + 3.8e-3j
+Y21 = -23.7e-3 + 4.2e-3j
 
 
-@pytest.mark.parametrize("k", [-0.5, -2.0])
-def test_one_db_level_of_a_cubic(k):
-    amplitude = 10 ** (np.arange(-30, 1, 1.0) / 20)
-    level = one_db_level(amplitude ** 2, cubic_gain_db(amplitude, k))
-    # exact: (3/4) k A^2 = 10^(-1/20) - 1
-    assert level == pytest.approx(4 / 3 * ONE_DB / k, rel=0.01)
+def model_noise(fmin_db, rn, yopt, temp=290.0, f0=F0):
+    """The model's en2, in2, gcor and ccor of a two-port of known Fmin, Rn and Yopt."""
+    four_kt = 4 * BOLTZMANN * temp
+    gcor_usual = (10 ** (fmin_db / 10) - 1) / (2 * rn) - yopt.real
+    gu = rn * (yopt.real ** 2 - gcor_usual ** 2)
+    return {"en2": four_kt * rn, "in2": four_kt * gu, "gcor": -gcor_usual,
+            "ccor": yopt.imag / (2 * np.pi * f0)}
 
 
-def test_one_db_level_scales_with_the_coefficient():
-    amplitude = 10 ** (np.arange(-30, 1, 1.0) / 20)
-    weak = one_db_level(amplitude ** 2, cubic_gain_db(amplitude, -0.5))
-    strong = one_db_level(amplitude ** 2, cubic_gain_db(amplitude, -2.0))
-    assert weak / strong == pytest.approx(4.0, rel=0.01)
+@pytest.mark.parametrize("fmin_db, rn, yopt", [(1.14, 17.3, 7.5e-3 - 3.9e-3j),
+                                                (0.6, 8.0, 12e-3 + 2e-3j),
+                                                (2.0, 40.0, 4e-3 - 1e-3j)])
+def test_noise_fit_reads_back_a_known_two_port(fmin_db, rn, yopt):
+    known = model_noise(fmin_db, rn, yopt)
+    densities = {zs: output_noise(known, Y11, Y21, zs) for zs in NOISE_SOURCES.values()}
+    fitted = two_port(fit_noise(Y11, Y21, densities))
+    assert fitted[0] == pytest.approx(fmin_db, abs=1e-6)
+    assert fitted[1] == pytest.approx(rn, rel=1e-6)
+    assert fitted[2] == pytest.approx(yopt, rel=1e-6)
 
 
-def test_sweep_without_compression_fails():
-    amplitude = 10 ** (np.arange(-30, -20, 1.0) / 20)
-    with pytest.raises(MeasureError, match="never falls 1 dB"):
-        one_db_level(amplitude ** 2, cubic_gain_db(amplitude, -0.5))
+def test_noise_fit_needs_a_reactive_source():
+    known = model_noise(1.14, 17.3, 7.5e-3 - 3.9e-3j)
+    densities = {zs: output_noise(known, Y11, Y21, zs) for zs in (25.0, 50.0, 100.0, 200.0)}
+    with pytest.raises(BenchError, match="reactive"):
+        fit_noise(Y11, Y21, densities)
 
 
-def test_expanding_sweep_fails():
-    amplitude = 10 ** (np.arange(-30, 1, 1.0) / 20)
-    with pytest.raises(MeasureError, match="never falls 1 dB"):
-        one_db_level(amplitude ** 2, cubic_gain_db(amplitude, +0.5))
+def test_noise_fit_refuses_what_no_two_port_gives():
+    known = model_noise(1.14, 17.3, 7.5e-3 - 3.9e-3j)
+    densities = {zs: output_noise(known, Y11, Y21, zs) for zs in NOISE_SOURCES.values()}
+    # less noise from the 100 ohm source than a noiseless current allows
+    densities[100.0] *= 0.2
+    with pytest.raises(BenchError, match="no two-port|no series"):
+        fit_noise(Y11, Y21, densities)
+
+
+# =============================================================================
+# Limiter
+# =============================================================================
+
+def hard_clipper_db(ratio):
+    """Describing function of an ideal clipper at amplitude limit * ratio, ratio > 1."""
+    x = 1 / ratio
+    return 20 * np.log10(2 / np.pi * (np.arcsin(x) + x * np.sqrt(1 - x * x)))
+
+
+def test_saturating_limiter_of_known_compression():
+    # q = 1/2 is x / sqrt(1 + x^2), whose fundamental at amplitude A is
+    # 1 - 3 A^2 / 8 + 15 A^4 / 64 - ... of small signal
+    amplitudes = np.array([0.05, 0.1, 0.2])
+    expected = 20 * np.log10(1 - 3 * amplitudes ** 2 / 8 + 15 * amplitudes ** 4 / 64)
+    assert limiter_gain_db(amplitudes, 1.0, 0.5) == pytest.approx(expected, abs=2e-4)
+
+
+def test_saturating_limiter_far_above_its_knee():
+    # x / sqrt(1 + x^2) nears the sign function, whose fundamental is 4 / pi
+    gain = limiter_gain_db([1e3], 1.0, 0.5)
+    assert gain[0] == pytest.approx(20 * np.log10(4 / np.pi / 1e3), abs=0.01)
+
+
+def test_slow_limiter_keeps_rising():
+    # q = 0.2: the output rises as x^0.6 far above the knee
+    gain = limiter_gain_db([1e2, 1e3], 1.0, 0.2)
+    assert gain[1] - gain[0] == pytest.approx(-8.0, abs=0.05)
+
+
+@pytest.mark.parametrize("knee, slope", [(1.2e-3, 0.5), (2.2e-3, 0.22), (0.9e-3, 0.1)])
+def test_limiter_fit_recovers_its_parameters(knee, slope):
+    amplitudes = 1e-3 * 10 ** (np.arange(-30, 3, 3) / 20)
+    gain = limiter_gain_db(amplitudes, knee, slope) + 7.0
+    fitted_knee, fitted_slope, worst = fit_limiter(amplitudes, gain)
+    assert fitted_knee == pytest.approx(knee, rel=0.01)
+    assert fitted_slope == pytest.approx(slope, rel=0.01)
+    assert worst < 0.01
+
+
+def test_staircase_without_compression_has_no_limit():
+    amplitudes = 1e-3 * 10 ** (np.arange(-30, 3, 3) / 20)
+    knee, _, _ = fit_limiter(amplitudes, np.full(amplitudes.size, 3.0))
+    assert knee == pytest.approx(100 * amplitudes.max())
+
+
+# =============================================================================
+# Supply and wake-up
+# =============================================================================
+
+def test_headroom_fit_recovers_its_parameters():
+    vdd = np.linspace(0.0, 1.2, 61)
+    current = 1.53e-3 * headroom(vdd, 0.62, 0.045, 0.2, 1.2)
+    vhead, shead, khead = fit_headroom(vdd, current, 1.2)
+    assert vhead == pytest.approx(0.62, abs=1e-3)
+    assert shead == pytest.approx(0.045, rel=0.01)
+    assert khead == pytest.approx(0.2, abs=0.01)
+
+
+def test_headroom_needs_the_bias_to_fall():
+    vdd = np.linspace(0.0, 1.2, 61)
+    with pytest.raises(BenchError, match="never falls"):
+        fit_headroom(vdd, np.full(vdd.size, 1.5e-3), 1.2)
+
+
+def test_wake_fit_recovers_its_lag():
+    time = np.linspace(0.0, 410e-9, 4101)
+    edge = 10.05e-9
+    current = 1.53e-3 * wake_response(time - edge, 9.9e-9)
+    twake, worst = fit_wake(time, current, edge)
+    assert twake == pytest.approx(9.9e-9, rel=1e-3)
+    assert worst < 1e-3
+
+
+def test_wake_that_never_settles_fails():
+    time = np.linspace(0.0, 410e-9, 4101)
+    current = 1.53e-3 * time / time[-1]
+    with pytest.raises(BenchError, match="not settled"):
+        fit_wake(time, current, 10e-9)
+
+
+# =============================================================================
+# Block runs
+# =============================================================================
+
+def test_missing_block_run_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no such file"):
+        parameters(tmp_path, 150e-15, 1.2)
+
+
+def test_garbled_block_run_fails(tmp_path):
+    (tmp_path / "input_op.raw").write_text("Title: op\nPlotname: Operating Point\nNo. Variables: 2\n")
+    with pytest.raises(MeasureError):
+        parameters(tmp_path, 150e-15, 1.2)
+
+
+def test_resolved_singular_matrix_is_no_failure():
+    log = "Warning: singular matrix:  check node xdut.icas\nNote: Dynamic gmin stepping completed\n"
+    assert failure_in(log) is None
+
+
+def test_unresolved_singular_matrix_fails():
+    assert "singular matrix" in failure_in("Warning: singular matrix:  check node x\ndone\n")
+    assert "timestep too small" in failure_in("doAnalyses: TRAN:  Timestep too small\n").lower()
+
+
+def test_retarget_to_the_model():
+    deck = (ROOT / "benches" / "wake.sp").read_text()
+    model = retarget(deck, "model", True)
+    assert ".include model_params.spice" in model and "cells/tw_lna.sp" not in model
+    assert "Ndut     inp inn outp outn hg en iref vdd 0 tw_lna_model" in model
+    assert "Non      on_inp" in model and "\nX" not in model.replace("\nXload", "")
+    assert "write model_wake.raw" in model
+
+
+def test_retarget_to_the_transistors():
+    deck = (ROOT / "benches" / "p1db.sp").read_text()
+    transistors = retarget(deck, "transistors", False)
+    assert ".include header.spice\n.include cells.spice\n.include blocks.spice" in transistors
+    assert "Xdut  inp inn outp outn hg en iref vdd 0 tw_lna" in transistors
+    assert "write transistors_p1db.raw" in transistors
+
+
+def test_retarget_needs_the_amplifier():
+    with pytest.raises(BenchError, match="includes none"):
+        retarget("title\nR1 a 0 1\n.end\n", "model", True)
+
+
+def test_model_staircase_is_the_p1db_testbench_s():
+    check_staircase()
+    deck = (ROOT / "benches" / "p1db.sp").read_text()
+    assert staircase_lines(deck) != staircase_lines(deck.replace("pknee = -15", "pknee = -14"))
 
 
 # =============================================================================
@@ -185,18 +348,23 @@ def test_bench_without_header_file_fails(tmp_path):
 # Verilog-A model against its own equations
 # =============================================================================
 
-MODEL_DECK = """model gain against its equations
-.model twm tw_lna gin=25m cin=460f lin=14.8n rin=17.5 gm=-24m cm=270f g22=43u c22=104f
+MODEL = """.model twm tw_lna gin=25m cin=460f lin=14.8n rin=17.5 gm=-24m cm=270f g22=43u c22=104f
 + gt_hg=1.06m ct_hg=32f lt_hg=15.2n rt_hg=19.6 gt_lg=4.3m ct_lg=1f lt_lg=15.1n rt_lg=23.2
-Vdd vdd 0 1.2
++ ion=3.09m twake=10n {extra}
+Vdd vdd 0 {vdd}
+Iref vdd iref 50u
 Vhg hg 0 {hg}
+Ven en 0 {en}
 Vemf emfp emfn dc 0 ac 1
-Rsp emfp inp 50 noisy=0
-Rsn emfn inn 50 noisy=0
-N1 inp inn outp outn hg vdd 0 twm
+Rsp emfp inp {rside} noisy=0
+Rsn emfn inn {rside} noisy=0
+N1 inp inn outp outn hg en iref vdd 0 twm
 Cp outp 0 150f
 Cn outn 0 150f
-.control
+"""
+
+MODEL_DECK = """model gain against its equations
+""" + MODEL + """.control
 pre_osdi tw_lna.osdi
 ac lin 1 2.45G 2.45G
 let gain = db(v(outp, outn) / v(inp, inn))
@@ -204,6 +372,24 @@ print gain
 .endc
 .end
 """
+
+
+def run_model(folder, name, text):
+    deck = folder / name
+    deck.write_text(text)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
+                            text=True, timeout=60)
+    assert result.returncode == 0, result.stdout[-2000:]
+    return result.stdout
+
+
+def printed_value(output, name):
+    return float(output.split(f"{name} = ")[1].split()[0])
+
+
+def model_text(template, hg=1.2, en=1.2, vdd=1.2, rside=50, extra=""):
+    return (template.replace("{hg}", str(hg)).replace("{en}", str(en)).replace("{vdd}", str(vdd))
+            .replace("{rside}", str(rside)).replace("{extra}", extra))
 
 
 def side_admittance(f, g22, c22, g, c, l, r, cload=150e-15):
@@ -225,37 +411,92 @@ def compiled(tmp_path_factory):
 @pytest.mark.parametrize("hg, tank", [(1.2, (1.06e-3, 32e-15, 15.2e-9, 19.6)),
                                       (0.0, (4.3e-3, 1e-15, 15.1e-9, 23.2))])
 def test_model_gain_is_y21_over_the_output_admittance(compiled, hg, tank):
-    deck = compiled / f"gain_{hg}.sp"
-    deck.write_text(MODEL_DECK.replace("{hg}", str(hg)))
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=compiled, capture_output=True,
-                            text=True, timeout=60)
-    assert result.returncode == 0, result.stdout[-2000:]
-    value = float(result.stdout.split("gain = ")[1].split()[0])
-
+    output = run_model(compiled, f"gain_{hg}.sp", model_text(MODEL_DECK, hg=hg))
     y21 = -24e-3 + 2j * np.pi * F0 * 270e-15
     expected = 20 * np.log10(abs(y21 / side_admittance(F0, 43e-6, 104e-15, *tank)))
-    assert value == pytest.approx(expected, abs=0.01)
+    assert printed_value(output, "gain") == pytest.approx(expected, abs=0.01)
 
 
-def test_cubic_level_within_the_sweep():
-    amplitude = 10 ** (np.arange(-30, 1, 1.0) / 20)
-    level, inside = cubic_level(amplitude ** 2, cubic_gain_db(amplitude, -0.5))
-    assert inside and level == pytest.approx(4 / 3 * ONE_DB / -0.5, rel=0.01)
+NOISE_DECK = """model noise figure against its two-port
+""" + MODEL + """.control
+pre_osdi tw_lna.osdi
+noise v(outp, outn) vemf lin 3 2.40G 2.50G
+setplot previous
+let density = inoise_spectrum[1]
+print density
+.endc
+.end
+"""
 
 
-def test_cubic_level_read_from_the_last_step():
-    # the sweep stops near 0.3 dB of compression
-    amplitude = 10 ** (np.arange(-30, -9, 1.0) / 20)
-    level, inside = cubic_level(amplitude ** 2, cubic_gain_db(amplitude, -0.5))
-    assert not inside
-    # the last step's (3/4) k A^2, scaled to the 1 dB value of the same cubic
-    assert level == pytest.approx(4 / 3 * ONE_DB / -0.5, rel=0.05)
+@pytest.mark.parametrize("rs", [50.0, 100.0, 200.0])
+def test_model_noise_figure_follows_its_two_port(compiled, rs):
+    # the tank made nearly noiseless, so the input two-port alone is seen
+    known = model_noise(1.14, 17.3, 7.5e-3 - 3.9e-3j)
+    extra = " ".join(f"{key}={value:.9e}" for key, value in known.items())
+    text = (model_text(NOISE_DECK, rside=rs / 2, extra=extra)
+            .replace("gt_hg=1.06m", "gt_hg=1e-9").replace("rt_hg=19.6", "rt_hg=0"))
+    density = printed_value(run_model(compiled, f"noise_{rs:g}.sp", text), "density")
+    measured = 10 * np.log10(1 + density ** 2 / (4 * BOLTZMANN * 290 * rs))
+
+    fmin_db, rn, yopt = two_port(known)
+    ys = 2 / rs
+    expected = 10 * np.log10(10 ** (fmin_db / 10) + rn / ys * abs(ys - yopt) ** 2)
+    assert measured == pytest.approx(expected, abs=0.005)
 
 
-def test_flat_sweep_has_no_third_order_term():
-    amplitude = 10 ** (np.arange(-30, -9, 1.0) / 20)
-    level, inside = cubic_level(amplitude ** 2, np.zeros(amplitude.size))
-    assert level == np.inf and not inside
+SUPPLY_DECK = """model supply current and gain against the supply
+""" + MODEL + """.control
+pre_osdi tw_lna.osdi
+op
+let supply = -i(vdd) - 50u
+print supply
+ac lin 1 2.45G 2.45G
+let gain = db(v(outp, outn) / v(emfp, emfn))
+print gain
+.endc
+.end
+"""
+
+
+def test_model_draws_its_current_when_on(compiled):
+    output = run_model(compiled, "supply_on.sp", model_text(SUPPLY_DECK))
+    assert printed_value(output, "supply") == pytest.approx(3.09e-3, rel=1e-3)
+
+
+def test_model_is_off_with_enable_low(compiled):
+    on = run_model(compiled, "supply_on.sp", model_text(SUPPLY_DECK))
+    off = run_model(compiled, "supply_off.sp", model_text(SUPPLY_DECK, en=0))
+    # the ideal reference returns through the pin's clamp, so vdd delivers nothing
+    assert abs(printed_value(off, "supply") + 50e-6) < 1e-6
+    assert printed_value(off, "gain") < printed_value(on, "gain") - 40
+
+
+def test_model_loses_gain_without_headroom(compiled):
+    extra = "vhead=0.63 shead=0.07 vfit=1.2"
+    on = run_model(compiled, "supply_full.sp", model_text(SUPPLY_DECK, extra=extra))
+    low = run_model(compiled, "supply_low.sp", model_text(SUPPLY_DECK, vdd=0.15, extra=extra))
+    assert printed_value(low, "gain") < printed_value(on, "gain") - 20
+    assert printed_value(low, "supply") < 0.01 * printed_value(on, "supply")
+
+
+WAKE_DECK = """model supply current after the enable edge
+""" + MODEL.replace("Ven en 0 {en}", "Ven en 0 pulse(0 1.2 10n 100p 100p 1 2)") + """.control
+pre_osdi tw_lna.osdi
+tran 0.1n 300n
+let supply = -i(vdd) - 50u
+wrdata wake.txt supply
+.endc
+.end
+"""
+
+
+def test_model_wakes_through_its_lags(compiled):
+    run_model(compiled, "wake.sp", model_text(WAKE_DECK))
+    time, supply = np.loadtxt(compiled / "wake.txt", unpack=True)
+    after = time > 10.1e-9
+    expected = 3.09e-3 * wake_response(time[after] - 10.05e-9, 10e-9)
+    assert np.max(np.abs(supply[after] - expected)) < 0.02 * 3.09e-3
 
 
 # =============================================================================

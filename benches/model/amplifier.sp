@@ -1,7 +1,10 @@
-Thorn-wren model bench: transistor amplifier at the model's corner
+Thorn-wren model bench: amplifier in small signal
 *-------------------------------------------------------------------------------
-* amplifier.sp  gain, input match and noise of the transistors
+* amplifier.sp  gain, input match and noise, transistors or model
 *-------------------------------------------------------------------------------
+* Written for the transistor amplifier; the model bench runs it as it stands
+* and with tw_lna's instance turned into the model's. Each raw file it writes
+* gains the prefix of the run.
 .include header.spice
 .include cells.spice
 .include blocks.spice
@@ -31,21 +34,34 @@ Xdut  inp inn outp outn hg en iref vdd 0 tw_lna
 Xload outp outn 0 mixer_load c={cload}
 
 .control
-ac lin 301 1G 4G
+ac lin 901 1G 10G
 let vin = v(inp) - v(inn)
 let iin = i(vip) - i(vin)
 let vout = v(outp) - v(outn)
-write amplifier_hg.raw vin iin vout
+write hg.raw vin iin vout
 
+* noise from 100, 50 and 200 ohm differential
 noise v(outp, outn) vemf lin 3 2.40G 2.50G
 setplot previous
-write amplifier_noise.raw inoise_spectrum
+write noise_r100.raw inoise_spectrum
+alter rsp r=25
+alter rsn r=25
+noise v(outp, outn) vemf lin 3 2.40G 2.50G
+setplot previous
+write noise_r50.raw inoise_spectrum
+alter rsp r=100
+alter rsn r=100
+noise v(outp, outn) vemf lin 3 2.40G 2.50G
+setplot previous
+write noise_r200.raw inoise_spectrum
+alter rsp r=50
+alter rsn r=50
 
 alter vhg dc=0
-ac lin 301 1G 4G
+ac lin 901 1G 10G
 let vin = v(inp) - v(inn)
 let iin = i(vip) - i(vin)
 let vout = v(outp) - v(outn)
-write amplifier_lg.raw vin iin vout
+write lg.raw vin iin vout
 .endc
 .end

@@ -17,19 +17,22 @@ Thorn-wren model bench: the Verilog-A model with two tones
 * EMF of one tone at 0 dBm available from 100 ohm
 .param emf0 = 0.894427
 
-* supply
+* supply and reference
 Vdd   vdd 0 {vdd}
+Iref  vdd iref 50u
 
 * floating 100 ohm source, two equal tones
 Bemf  emfp emfn v = emf0 * pow(10, (pstart + pstep * floor(time / tstep)) / 20) * (cos(2 * pi * f1 * time) + cos(2 * pi * f2 * time))
 Rsp   emfp inp 50 noisy=0
 Rsn   emfn inn 50 noisy=0
 
-* mode pin high
+* mode and enable pins high
 Vhg   hgsrc 0 {vdd}
 Rhg   hgsrc hg 1k
+Ven   ensrc 0 {vdd}
+Ren   ensrc en 1k
 
-Ndut  inp inn outp outn hg vdd 0 tw_lna_model
+Ndut  inp inn outp outn hg en iref vdd 0 tw_lna_model
 Xload outp outn 0 mixer_load c={cload}
 
 .options reltol=1e-5

@@ -33,7 +33,7 @@ Bdn   dn 0 i = idc - v(drive)
 Xdut  dp dn outp outn hg en iref vdd 0 tw_output
 Xload outp outn 0 mixer_load c={cload}
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 .control
 save v(drive) v(outp) v(outn) v(dp) v(dn)
 tran 6p 313.5n 0 6p

@@ -81,14 +81,14 @@ lists each. The datasheet, `doc/datasheet.rst`, holds every corner's figure.
 | s11_lg | <= -9 dB | -17.14 | -14.54 (ff_cold) | yes | extracted blocks |
 | nf_hg | <= 4.0 dB | 2.37 | 3.12 (ss_hot) | yes | extracted blocks |
 | step | 8.5 to 11.5 dB | 10.34 | 10.02 to 10.34 | yes | extracted blocks |
-| ip1db_lg | >= -15 dBm | -4.10 | -5.67 (ss_cold) | yes | extracted blocks |
+| ip1db_lg | >= -15 dBm | -4.10 | -5.66 (ss_cold) | yes | extracted blocks |
 | power_hg | <= 8 mW | 3.76 | 3.76 (tt) | yes | extracted blocks |
 | k_hg | >= 1 | 50.3 | 49.3 (ss_hot) | yes | extracted blocks |
 | k_lg | >= 1 | 111 | 108 (ss_cold) | yes | extracted blocks |
 | startup | >= 1.3 mA | 1.53 | 1.46 (ss_hot) | yes | extracted blocks |
-| model_gain | <= 0.5 dB | 0.0017 | 0.0031 (ff_cold) | yes | model against extracted blocks |
+| model_gain | <= 0.5 dB | 0.0024 | 0.0038 (ff_cold) | yes | model against extracted blocks |
 | nf_hg_stretch (stretch) | <= 3.3 dB | 2.37 | 2.37 (tt) | yes | extracted blocks |
-| iip3_hg (stretch) | >= -10 dBm | 5.33 | 4.65 (ss_cold) | yes | model |
+| iip3_hg (stretch) | >= -10 dBm | 3.75 | 2.72 (ss_cold) | yes | model |
 | imbalance_hg (stretch) | -0.5 to 0.5 dB | -0.82 to 0.67 (3 sigma, 20 samples) |  | no | extracted blocks |
 | flat_hg_load | <= 1.0 dB at 120 and 180 fF, Ld 0.95, 1 and 1.05 times | 0.22 to 0.83 | 0.88 (ss_cold, 180 fF, Ld +5 %) | yes | extracted blocks |
 | step_load | 8.5 to 11.5 dB at 120 and 180 fF, Ld 0.95, 1 and 1.05 times | 9.27 to 10.52 | 8.88 (ss_cold, 180 fF, Ld +5 %) | yes | extracted blocks |
@@ -109,7 +109,9 @@ lists each. The datasheet, `doc/datasheet.rst`, holds every corner's figure.
 | cm_zin_hg | >= 0 ohm | 20.8 | 20.7 (ff_cold) | yes | extracted blocks |
 | cm_zin_lg | >= 0 ohm | 20.8 | 20.7 (ff_cold) | yes | extracted blocks |
 | model_gain_hg | >= 13 dB | 23.65 | 21.72 (ss_hot) | yes | model |
-| model_peak_hg | 2.40 to 2.50 GHz | 2.438 | 2.432 (ss_hot) | yes | model |
+| model_peak_hg | 2.40 to 2.50 GHz | 2.435 | 2.428 (ss_hot) | yes | model |
+| model_nf_source | <= 0.3 dB, 50 and 200 ohm | 0.0042 | 0.0042 (tt) | yes | model against extracted blocks |
+| model_p1db | <= 1.0 dB | 0.44 | 0.67 (ff_cold) | yes | model against extracted blocks |
 
 Rollett K and the Edwards-Sinsky mu are the least from 0.1 to 10 GHz for the
 differential mode. mu stays near 1.1 in high gain because the 100 ohm output
@@ -185,7 +187,8 @@ Most of the off current at ff_cold and 85 C is the input pair's subthreshold
 leakage from Ld, against a limit of 10 uA. The locked
 start-up row runs with en tied high through 1 kohm during the supply ramp.
 The wake-up meets the project's 200 ns goal at every corner. The Verilog-A
-model does not know en yet: it has no enable pin and draws no supply current.
+model has the en pin and draws the supply current, and wakes within 4 ns of
+the transistors at tt and ss_cold (section 7).
 
 ## 5. Margins of use
 
@@ -285,31 +288,47 @@ its 0.1 dB target.
 ## 7. Model
 
 `model/tw_lna.va` is a continuous-time Verilog-A model for OpenVAF (`make
-model` compiles it into `build/model/`). Each half holds the input admittance
-with Ls's resonance, a transconductance with a third-order term, the output
-admittance of the input stage, the tank of each range as R, L and C with
-Ld's series loss, an output edge where the cascodes leave saturation, and
-white noise referred to the input. The mixer load stays in the testbench.
-The model bench (`model/bench.py`, the command bench model of
-`signoff/lna.toml`) takes the parameters at each corner from three block runs
-through the sign-off's corner header and extracted netlist: the input stage
-with its outputs held at AC ground, the tank with Ld and the mixer load in
-each range, and the cascodes with the tank driven by a current at dp. It then
-runs the model and the transistor amplifier side by side. In the sign-off
-run of section 3, the model agrees with the amplifier on the extracted blocks on
-high-gain gain at 2.45 GHz within 0.004 dB at every corner, and its
-high-gain IIP3, read on its two-tone output where the products have a slope
-of 3, is 5.3 dBm at tt (model). The two-tone run on the extracted blocks at tt
-(`make twotone`, outside CI, on this release) reads 3.6 dBm. The equations, the
-parameters at every corner and the model's S11, noise figure and low-gain
-P1dB against the transistors are in the datasheet, section 11.
+model` compiles it into `build/model/`) with the pins of `tw_lna`, so it can
+stand in for the transistors in a receiver testbench. Each half holds the
+input admittance with Ls's resonance, a noise two-port at the input (a
+series voltage and a correlated pin current), a transadmittance with a pole,
+a soft compression of the output current, the output admittance of the
+input stage, the tank of each range as R, L and C with Ld's series loss, and
+an output edge where the cascodes leave saturation in high gain. Its bias
+draws the input stage's supply current from vdd, follows the current into
+iref, falls below a fitted supply headroom and wakes after en through eight
+equal lags. The mixer load stays in the testbench.
 
-The model holds the amplifier when on. It has no enable pin and no supply
-current yet, so a system simulation of power-down must use the transistors.
+The model bench (`model/bench.py`, the command bench model of
+`signoff/lna.toml`) takes the parameters at each corner from block runs
+through the sign-off's corner header and extracted netlist, never from the
+whole amplifier's response: the input stage with its outputs held at AC
+ground (admittances, noise from four sources, a supply sweep, a second
+reference, a staircase to +2 dBm and a wake-up), the tank with Ld and the
+mixer load in each range, and the cascodes with the tank driven by a current
+at dp. It then runs the model and the transistor amplifier side by side,
+and the wake testbench on the model. The command bench model_p1db runs the
+same fits and then the p1db testbench's staircase on the model and on the
+transistors; no planted fault reruns it. In the sign-off run of section 3
+(extracted blocks, four corners), the model agrees with the transistors within 0.004 dB on high-gain
+gain at 2.45 GHz, within 0.005 dB on noise figure from 50, 100 and 200 ohm
+(row model_nf_source), within 0.67 dB on low-gain P1dB (row model_p1db,
+ff_cold at worst) and within 0.37 dB on gain from 1 to 10 GHz. Its wake-up
+reads 105 ns at tt against 106 ns on the transistors, and its high-gain
+IIP3 3.75 dBm at tt against 3.6 dBm from the two-tone run of the
+transistors (`make twotone`, outside CI). The equations, the parameters at
+every corner and the comparison with the transistors are in the datasheet,
+section 11, which also says where the model is not valid: the common mode,
+the output match and reverse transmission, the off state's leakage and
+feedthrough, a reference far from 50 uA, and noise while the bias is not
+settled.
 
 ## 8. Use
 
-`make sim` runs every testbench at tt and prints the results table.
+`make sim` runs every testbench at tt, side by side on all cores, and
+prints the results table; on this 8-core machine it took 6 min 57 s, where
+the wake testbench alone takes about 5 minutes (the 3-minute target is
+missed and stays in the pending list).
 `make test` is the test command: it runs pytest on the measurement code, the
 model bench's fits and the rule script, builds the layout and the model, then
 runs `signoff run` on each configuration in `signoff/`. `make crossings` runs
@@ -323,15 +342,18 @@ two-tone run; like `make tables`, it needs matplotlib, which CI does not
 install.
 
 `.ci/run` on a clean clone of this release, with an empty HOME on this 8-core
-machine, took 26 minutes (1586 s) and ended green, every configuration
-SIGNOFF PASS. Of that, the spec check of `signoff/lna.toml` took 21 minutes
-(1238 s), where the wake and p1db benches are the longest, and its faults
-check 4 minutes (215 s). An earlier clean-clone run of the same circuits and
-benches, before the README's last edits and the Makefile's picture target
-was folded into its layout target, took 39 minutes (2358 s), its spec
-check 30 minutes; the cause of the difference was not examined, so expect
-26 to 39 minutes here. The figures of both runs of `signoff/lna.toml` are the
-same as those of section 3. A 2-core machine was not measured.
+machine, took 37 minutes (2234 s) and ended green, every configuration
+SIGNOFF PASS. Of that, the spec check of `signoff/lna.toml` took 29 minutes
+(1726 s), over 24 minutes of which the wake bench's runs spread (by the
+times of their files), its faults
+check 6 minutes (364 s), and pytest 1 minute. The 30-minute aim is missed by
+7 minutes: the model bench now fits its noise, limiter and wake-up from
+runs of the blocks and runs the model beside the transistors at each
+corner. Earlier clean-clone runs of the release before it, with a shorter
+model bench, took 26 and 39 minutes; the cause of that spread was not
+examined, so expect some minutes either way. The figures of the run of
+`signoff/lna.toml` are the same as those of section 3. A 2-core machine
+was not measured.
 
 The specification asks for no logic, so the project holds no logic, no logic
 testbench and no OpenROAD flow.
@@ -349,8 +371,9 @@ at four corners on the extracted blocks, the model, three planted circuit
 faults caught), and `core.toml`, `tank.toml`, `biasgen.toml`, `casbias.toml`
 and `mode.toml` (DRC, LVS and extraction of each drawn block, its rows, and
 in the core and the tank one planted layout fault caught). The pending list
-holds the gain imbalance goal, the RC record's noise target at ss_hot and a
-gap in the kit's DRC deck, none of which fails a row of the sign-off.
+holds the gain imbalance goal, the RC record's noise target at ss_hot, the
+time of `make sim` and a gap in the kit's DRC deck, none of which fails a row
+of the sign-off.
 
 ## 9. Files
 
