@@ -63,10 +63,12 @@ let iinn = i(van)
 write zin.raw v(inp) v(inn) iinp iinn
 
 * low gain, same run
+* After an ac analysis, ngspice starts a transient of coupled inductors from
+* a wrong initial solution (inputs near 8 V), so the circuit is reset first,
+* which also puts the kick capacitors back.
 set appendwrite
+reset
 alter vhg dc=0
-alter ckp 20f
-alter ckn 20f
 tran 2p 12n 0 2p
 write kick.raw v(kick) v(inp) v(inn) v(outp) v(outn) v(hg) v(vdd)
 

@@ -46,13 +46,13 @@ Xload outp outn 0 mixer_load c={cload}
 .control
 * M1's current leaves its source through Ls (its mean) and the source
 * (the signal), so both are probed outside the drawn core.
-save v(emfp) v(emfn) v(inp) v(inn) v(outp) v(outn) i(vip) @r.xdut.xls_p.r1[i]
+save v(emfp) v(emfn) v(inp) v(inn) v(outp) v(outn) i(vip) @r.xdut.xls.r1[i]
 tran 6p 274.3n 0 6p
 let emf = v(emfp) - v(emfn)
 let vin = v(inp) - v(inn)
 let vout = v(outp) - v(outn)
 let isig = i(vip)
-let ibias = @r.xdut.xls_p.r1[i] - i(vip)
+let ibias = @r.xdut.xls.r1[i] - i(vip)
 write p1db.raw emf vin vout ibias isig
 .endc
 .end

@@ -32,10 +32,11 @@ Xload outp outn 0 mixer_load c={cload}
 .control
 * M1's current leaves its source through Ls and the idle source, both
 * outside the drawn core, so the probe survives extraction.
-save time v(vdd) i(vdd) i(vsrc) @r.xdut.xls_p.r1[i]
+save time v(vdd) v(iref) i(vdd) i(vsrc) @r.xdut.xls.r1[i]
 tran 50p 100n
 let ivdd = -i(vdd)
-let id1 = @r.xdut.xls_p.r1[i] + i(vsrc)
-write power.raw v(vdd) ivdd id1
+let id1 = @r.xdut.xls.r1[i] + i(vsrc)
+let viref = v(iref)
+write power.raw v(vdd) ivdd id1 viref
 .endc
 .end

@@ -35,9 +35,9 @@ Xload outp outn 0 mixer_load c={cload}
 .control
 * M1's current leaves its source through Ls and the idle source, both
 * outside the drawn core, so the probe survives extraction.
-save v(vdd) i(vsrc) @r.xdut.xls_p.r1[i]
+save v(vdd) i(vsrc) @r.xdut.xls.r1[i]
 tran 1n 3u 0 2n uic
-let id1 = @r.xdut.xls_p.r1[i] + i(vsrc)
+let id1 = @r.xdut.xls.r1[i] + i(vsrc)
 write startup.raw v(vdd) id1
 .endc
 .end

@@ -20,9 +20,9 @@ Xmode  hg en swb pd vdd vss              tw_mode
 * inductors, Q of 10
 * Ls resonates the source node and Ld the output node at 2.45 GHz, Ld with
 * the extracted core's drain capacitance, the wire loads and 150 fF of mixer
-* load
-XLs_p  inp  vss   tw_ind l=14.5n
-XLs_n  inn  vss   tw_ind l=14.5n
+* load. Ls is one centre-tapped pair with k of 0.7, so the inputs' common mode
+* sees about 2.6 nH while the differential figures are a pair of 14.5 nH's.
+XLs    inp  inn  vss  tw_indc l=14.5n k=0.7
 XLd_p  vdd  outp  tw_ind l={13.6n*ldtol}
 XLd_n  vdd  outn  tw_ind l={13.6n*ldtol}
 

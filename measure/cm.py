@@ -7,6 +7,7 @@ import sys
 import numpy as np
 
 from measure import MeasureError, command
+from measure.ac import F0, at
 from measure.rawfile import read
 from measure.tone import check_time, window, window_mean
 
@@ -156,10 +157,13 @@ def compute(folder, args):
         try:
             z = impedance(*(plot.vector(vector) for vector in ("inp", "inn", "iinp", "iinn")))
             least, where = least_real(plot.scale, z)
+            real, imaginary = at(plot.scale, z.real, F0), at(plot.scale, z.imag, F0)
         except MeasureError as error:
             raise MeasureError(f"{path}, {name}: {error}") from None
         result[f"cm_zin_re_min_{name}_ohm"] = least
         result[f"cm_zin_re_min_{name}_ghz"] = where / 1e9
+        result[f"cm_zin_{name}_re_ohm"] = real
+        result[f"cm_zin_{name}_im_ohm"] = imaginary
     return result
 
 

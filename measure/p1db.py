@@ -71,10 +71,12 @@ def peak_ratio(time, signal, bias, windows, pin, level=PEAK_AT_DBM, span=PEAK_SP
     if not quiescent > 0:
         raise MeasureError(f"quiescent drain current {quiescent:.6g} A is not positive")
 
-    # the step is half open, so the point at its end belongs to the next one
+    # the step is half open, so the point at its end belongs to the next one;
+    # the centre is time-weighted, because a plain mean of uneven steps is off by 1 %
+    centre = window_mean(time, signal, *windows[nearest])
     _, values = window(time, signal, *windows[nearest])
     values = values[:-1]
-    return float(np.max(np.abs(values - values.mean())) / quiescent)
+    return float(np.max(np.abs(values - centre)) / quiescent)
 
 
 # =============================================================================
@@ -111,14 +113,18 @@ def options(parser):
     parser.add_argument("--f0", type=float, default=F0, help="tone frequency (Hz)")
     parser.add_argument("--periods", type=int, default=PERIODS,
                         help="periods analysed at the end of each step")
+    parser.add_argument("--rs", type=float, default=RS,
+                        help="source resistance for the available power (ohm)")
 
 
 def compute(folder, args):
     if not (args.step > 0 and args.f0 > 0 and args.periods > 0):
         raise MeasureError("--step, --f0 and --periods must be positive")
+    if not 0 < args.rs < np.inf:
+        raise MeasureError(f"--rs {args.rs} is not a positive source resistance")
     plot = read_plot(folder / "p1db.raw")
     return figures(plot.real("time"), plot.real("emf"), plot.real("vout"), plot.real("ibias"),
-                   plot.real("isig"), args.f0, args.step, args.periods)
+                   plot.real("isig"), args.f0, args.step, args.periods, args.rs)
 
 
 def main(argv=None):

@@ -101,7 +101,7 @@ ROUTES_OUT = ["Cw_outp", "Cw_outn", "Cw_vcas", "Cw_icas", "Cw_swb", "Cw_pd"]
 # hang on Rb alone, where they left ngspice a singular matrix at ff_cold.
 BLOCKS = {
     "tw_input":  ("inp inn outp outn hg en iref vdd vss",
-                  ["Xcore", "Xbias", "Xcasb", "Xmode", "XLs_p", "XLs_n"] + ROUTES_IN),
+                  ["Xcore", "Xbias", "Xcasb", "Xmode", "XLs"] + ROUTES_IN),
     "tw_load":   ("outp outn hg en vdd vss",
                   ["Xtank", "Xmode", "XLd_p", "XLd_n", "Cw_outp", "Cw_outn", "Cw_swb", "Cw_pd"]),
     "tw_output": ("dp dn outp outn hg en iref vdd vss",

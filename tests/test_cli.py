@@ -10,9 +10,9 @@ import pytest
 from measure import MeasureError, format_figures
 from support import assert_failed, figures as printed, run_module, write_raw
 
-MODULES = ["ac", "sp", "noise", "p1db", "tran", "power", "startup", "cm", "twotone", "off",
-           "wake"]
-FILES = {"ac": "ac.raw", "sp": "hg.s2p", "noise": "noise.raw", "p1db": "p1db.raw",
+MODULES = ["ac", "ac_se", "sp", "noise", "p1db", "tran", "power", "startup", "cm", "twotone",
+           "off", "wake"]
+FILES = {"ac": "ac.raw", "ac_se": "ac_se.raw", "sp": "hg.s2p", "noise": "noise.raw", "p1db": "p1db.raw",
          "tran": "tran.raw", "power": "power.raw", "startup": "startup.raw", "cm": "kick.raw",
          "twotone": "twotone.raw", "off": "off.raw", "wake": "wake.raw"}
 
@@ -33,7 +33,7 @@ def test_unknown_option_is_one_line(module, tmp_path):
     assert "unrecognized" in assert_failed(run_module(module, tmp_path, "--bogus", "1"))
 
 
-@pytest.mark.parametrize("module", ["ac", "noise", "tran", "power", "startup", "p1db", "cm",
+@pytest.mark.parametrize("module", ["ac", "ac_se", "noise", "tran", "power", "startup", "p1db", "cm",
                                     "twotone", "off", "wake"])
 def test_empty_raw_file(module, tmp_path):
     (tmp_path / FILES[module]).write_bytes(b"")
@@ -46,7 +46,8 @@ def test_argument_wins_over_environment(tmp_path):
     other.mkdir()
     time = np.linspace(0.0, 1e-6, 101)
     write_raw(good / "power.raw", {"time": time, "vdd": np.full(101, 1.2),
-                                   "ivdd": np.full(101, 5e-3), "id1": np.full(101, 1.5e-3)})
+                                   "ivdd": np.full(101, 5e-3), "id1": np.full(101, 1.5e-3),
+                                   "viref": np.full(101, 0.73)})
     values = printed(run_module("power", good, env_folder=other))
     assert values["p_hg_mw"] == pytest.approx(6.0, rel=1e-12)
 

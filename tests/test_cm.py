@@ -179,6 +179,15 @@ def test_ngspice_rlc(tmp_path):
     assert values["cm_zin_re_min_lg_ohm"] == pytest.approx(-2975.0, rel=1e-6)
     assert values["cm_zin_re_min_lg_ghz"] == pytest.approx(10**0.5, rel=1e-6)
 
+    # read on the deck's 200 points a decade, interpolated as the command does
+    grid = np.logspace(8, 10, 401)
+    for name, resistance in (("hg", 3e3), ("lg", -3e3)):
+        z = parallel(grid, resistance, capacitance=253.30296e-15, series=25)
+        assert values[f"cm_zin_{name}_re_ohm"] == \
+            pytest.approx(np.interp(2.45e9, grid, z.real), rel=1e-6)
+        assert values[f"cm_zin_{name}_im_ohm"] == \
+            pytest.approx(np.interp(2.45e9, grid, z.imag), rel=1e-6)
+
 
 def test_command_prints_each_range(tmp_path):
     values = printed(run_module("cm", good_folder(tmp_path)))
@@ -186,7 +195,24 @@ def test_command_prints_each_range(tmp_path):
     assert values["cm_decay_in_lg"] == pytest.approx(np.exp(-2), rel=5e-3)
     assert values["cm_decay_out_lg"] == pytest.approx(np.exp(-4), rel=5e-3)
     assert values["cm_zin_re_min_lg_ohm"] == pytest.approx(25 - 3e3, rel=1e-6)
-    assert len(values) == 10
+    assert len(values) == 14
+
+
+def test_impedance_at_2p45_ghz(tmp_path):
+    # about 28 + j35 ohm in high gain and 167 - j134 ohm in low gain, the second
+    # read between sweep points; the low-gain pass has the larger real part
+    inductance = 35 / (2 * np.pi * 2.45e9)
+    capacitance = 1 / (2 * np.pi * 2.45e9 * 134)
+    high = 28 + 2j * np.pi * FREQ * inductance
+    low = 167 + 1 / (2j * np.pi * FREQ * capacitance)
+    write_folder(tmp_path, [kick_plot(1e-9, 2e-9, "hg"), kick_plot(2e-9, 1e-9, "lg")],
+                 [zin_plot(high, current=2e-3), zin_plot(low, current=2e-3)])
+    values = printed(run_module("cm", tmp_path))
+    assert values["cm_zin_hg_re_ohm"] == pytest.approx(28.0, rel=1e-9)
+    assert values["cm_zin_hg_im_ohm"] == pytest.approx(35.0, rel=1e-9)
+    assert values["cm_zin_lg_re_ohm"] == pytest.approx(167.0, rel=1e-9)
+    # 1 / f interpolated linearly over a 1.2 % step is within 2e-5 of the answer
+    assert values["cm_zin_lg_im_ohm"] == pytest.approx(-134.0, rel=2e-5)
 
 
 def test_ranges_in_the_wrong_order(tmp_path):

@@ -274,7 +274,7 @@ def test_blocks_take_the_top_level_lines():
     top, core, load = top_texts()
     blocks = block_netlist(top, core, load)
     source = subckt_body(blocks, "tw_input")
-    assert top_line(top, "XLs_p") in source and top_line(top, "Cw_inp") in source
+    assert top_line(top, "XLs") in source and top_line(top, "Cw_inp") in source
     tank = subckt_body(blocks, "tw_load")
     assert top_line(top, "XLd_n") in tank and "Xcore" not in tank
     output = subckt_body(blocks, "tw_output")

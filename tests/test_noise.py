@@ -58,6 +58,28 @@ def test_source_resistance_option(tmp_path):
         pytest.approx(10 * np.log10(3), abs=1e-9)
 
 
+def test_50_ohm_source_known_answer(tmp_path):
+    # 3.9 dB from 50 ohm at 2.45 GHz, which lies between sweep points
+    freq = np.linspace(2.3e9, 2.6e9, 31) + 3e6
+    excess = (10 ** 0.39 - 1) * FOUR_K_T0 * 50.0
+    power = excess * (1 + 4 * (freq - 2.45e9) / 1e9)
+    noise_raw(tmp_path / "noise.raw", np.sqrt(power), freq)
+
+    assert printed(run_module("noise", tmp_path, "--rs", "50"))["nf_hg_db"] == \
+        pytest.approx(3.9, abs=1e-6)
+
+    # the same record read from 100 ohm halves F - 1
+    default = printed(run_module("noise", tmp_path))["nf_hg_db"]
+    assert default == pytest.approx(10 * np.log10(1 + (10 ** 0.39 - 1) / 2), abs=1e-6)
+    assert default < 3.9 - 1.0
+
+
+@pytest.mark.parametrize("rs", ["0", "-50", "fifty"])
+def test_bad_source_resistance(tmp_path, rs):
+    noise_raw(tmp_path / "noise.raw", np.full(31, np.sqrt(FOUR_K_T0 * 50.0)))
+    assert_failed(run_module("noise", tmp_path, f"--rs={rs}"))
+
+
 def test_2p45_ghz_outside_the_sweep():
     freq = np.linspace(2.5e9, 3.0e9, 11)
     with pytest.raises(MeasureError, match="outside"):

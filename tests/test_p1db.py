@@ -24,31 +24,32 @@ GM      = 10e-3
 # Reference answer, worked apart from measure
 # =============================================================================
 
-def emf_amplitude(dbm):
-    return np.sqrt(8 * RS * 1e-3 * 10 ** (dbm / 10))
+def emf_amplitude(dbm, rs=RS):
+    return np.sqrt(8 * rs * 1e-3 * 10 ** (dbm / 10))
 
 
-def tanh_gain_db(dbm, swing):
+def tanh_gain_db(dbm, swing, rs=RS):
     """Fundamental gain vout / emf of swing tanh(SLOPE vin / swing) with vin = emf / 2."""
-    drive = SLOPE * emf_amplitude(dbm) / 2 / swing
+    drive = SLOPE * emf_amplitude(dbm, rs) / 2 / swing
     integral, _ = quad(lambda angle: np.tanh(drive * np.cos(angle)) * np.cos(angle),
                        0, 2 * np.pi, limit=200, epsabs=1e-13)
-    return 20 * np.log10(swing * integral / np.pi / emf_amplitude(dbm))
+    return 20 * np.log10(swing * integral / np.pi / emf_amplitude(dbm, rs))
 
 
-def reference_p1db(swing, first=-30.0, spacing=0.5):
-    small = np.mean([tanh_gain_db(first + index * spacing, swing) for index in range(3)])
-    return brentq(lambda dbm: tanh_gain_db(dbm, swing) - (small - 1), first, 30, xtol=1e-9)
+def reference_p1db(swing, first=-30.0, spacing=0.5, rs=RS):
+    small = np.mean([tanh_gain_db(first + index * spacing, swing, rs) for index in range(3)])
+    return brentq(lambda dbm: tanh_gain_db(dbm, swing, rs) - (small - 1), first, 30, xtol=1e-9)
 
 
 # =============================================================================
 # Synthetic stepped records
 # =============================================================================
 
-def stepped_record(path, swing=1.0, first=-30.0, spacing=0.5, steps=53, linear=False, seed=11):
+def stepped_record(path, swing=1.0, first=-30.0, spacing=0.5, steps=53, linear=False, seed=11,
+                   rs=RS):
     time = uneven_time(steps * STEP, 1 / F0 / 100, seed)
     level = first + spacing * np.minimum(np.floor(time / STEP), steps - 1)
-    emf = emf_amplitude(level) * np.sin(2 * np.pi * F0 * time + 0.4)
+    emf = emf_amplitude(level, rs) * np.sin(2 * np.pi * F0 * time + 0.4)
     vin = emf / 2
     vout = SLOPE * vin if linear else swing * np.tanh(SLOPE * vin / swing)
     # the bias vector carries cap currents as well, which its mean drops
@@ -85,6 +86,25 @@ def test_ngspice_tanh_stage(tmp_path):
     assert values["ipk_over_id1"] == pytest.approx(GM * emf_amplitude(-15.0) / 2 / I0, rel=0.01)
 
 
+def test_50_ohm_source_known_answer(tmp_path):
+    stepped_record(tmp_path / "p1db.raw", first=-25.0, steps=55, rs=50.0)
+    expected = reference_p1db(1.0, first=-25.0, rs=50.0)
+    values = printed(run_module("p1db", tmp_path, "--rs", "50"))
+    assert values["ip1db_lg_dbm"] == pytest.approx(expected, abs=0.1)
+    assert values["ipk_over_id1"] == \
+        pytest.approx(GM * emf_amplitude(-15.0, 50.0) / 2 / I0, rel=3e-3)
+
+    # read from 100 ohm, the same emf is 3 dB less power
+    default = printed(run_module("p1db", tmp_path))["ip1db_lg_dbm"]
+    assert default == pytest.approx(expected - 10 * np.log10(2), abs=0.1)
+
+
+@pytest.mark.parametrize("rs", ["0", "-50", "inf", "fifty"])
+def test_bad_source_resistance(tmp_path, rs):
+    stepped_record(tmp_path / "p1db.raw", steps=8)
+    assert_failed(run_module("p1db", tmp_path, f"--rs={rs}"))
+
+
 def test_linear_stage_has_no_compression(tmp_path):
     stepped_record(tmp_path / "p1db.raw", linear=True)
     assert "never falls" in assert_failed(run_module("p1db", tmp_path))
@@ -113,6 +133,12 @@ def test_available_power_of_a_100_ohm_source():
     # 0.894 V peak into a matched 100 ohm load is 1 mW
     assert available_dbm(np.sqrt(0.8)) == pytest.approx(0.0, abs=1e-12)
     assert available_dbm(np.sqrt(0.8) / 10) == pytest.approx(-20.0, abs=1e-12)
+
+
+def test_available_power_of_a_50_ohm_source():
+    # 0.632 V peak into a matched 50 ohm load is 1 mW, and 3 dB less from 100 ohm
+    assert available_dbm(np.sqrt(0.4), 50.0) == pytest.approx(0.0, abs=1e-12)
+    assert available_dbm(np.sqrt(0.4)) == pytest.approx(-10 * np.log10(2), abs=1e-12)
 
 
 def test_small_signal_gain_is_the_mean_of_three_steps():
