@@ -7,15 +7,16 @@
 
 .subckt tw_balun rfin inp inn la lb vss
 
-* lattice capacitors, 0.68 pF, -j96 ohm at 2.45 GHz
-* Higher than the inductor arms' 71 ohm, which moves the source that the
-* amplifier sees toward its noise optimum above 100 ohm differential. The
-* noise figure at ss_hot falls from 4.09 to 3.89 dB, while S11 at ff_cold
-* rises from -15 to -11 dB. Both have their top plate on the amplifier side,
-* so inp and inn see alike plate parasitics, while Cb1's larger bottom plate
-* sits on rfin.
-XCb1 inn rfin cap_cmim w=21.2u l=21.2u
-XCb2 inp vss  cap_cmim w=21.2u l=21.2u
+* lattice capacitors, 0.72 pF, -j90 ohm at 2.45 GHz
+* Above the inductor arms' 76 ohm, which moves the source that the amplifier
+* sees toward its noise optimum above 100 ohm differential. Against equal
+* 71 ohm arms, the noise figure at ss_hot falls from 4.10 to 3.88 dB, while
+* S11 at ff_cold rises from -15 to -11 dB and the low-gain output phase
+* balance there from 3 to 6 degrees. Both have their top plate on the
+* amplifier side, so inp and inn see alike plate parasitics, while Cb1's
+* larger bottom plate sits on rfin.
+XCb1 inn rfin cap_cmim w=21.9u l=21.9u
+XCb2 inp vss  cap_cmim w=21.9u l=21.9u
 
 * DC blocks, 10 pF in two plates each, -j6.5 ohm, absorbed in Lb and Lb2
 * A plate is capped at 5625 um2, so each block is two 5 pF plates. Cblk1's

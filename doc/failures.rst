@@ -526,3 +526,35 @@ load it ran 313 s. The KLU solver, which cut the p1db staircase from 0.75 to
 0.46 s a nanosecond, made the wake testbench no faster (365 s), and 40 ps
 steps (198 s) damped both tanks so much that the always-on gain read 3 dB low
 and the wake-up moved by two periods, so neither was taken.
+
+33. The coupled Ls pair broke the low-gain common-mode kick
+===========================================================
+
+With Ls+ and Ls- made one centre-tapped pair (k of 0.7), cm_decay_lg read
+0.78 against its limit of 0.1 at tt, while every differential figure was
+unchanged. The low-gain transient of the cm testbench follows an ac analysis
+in the same run, and ngspice then starts a transient of coupled inductors
+from a wrong initial solution, with the inputs near 8 V. The circuit spent
+the whole record settling, which the figure read as a slow mode. A five-line
+deck with one coupled pair shows it: the same transient gives 33.45 mV at
+its inputs alone and -17.9 V after an ac analysis, and a ``reset`` between
+the two restores 33.45 mV. The cm testbenches now reset the circuit before
+the low-gain part, and cm_decay_lg reads 2.5e-4 at tt.
+
+34. The power-matched balun missed the noise row at ss_hot
+==========================================================
+
+The first lattice had all four arms at 71 ohm at 2.45 GHz, the geometric
+mean of 50 ohm and 100 ohm, which matches power. From 50 ohm its noise
+figure was 3.20 dB at tt and 4.09 dB at ss_hot against the limit of 4.0 dB
+(``signoff sim signoff/lna.toml noise_se``, schematic balun). The balun and
+the pad add their loss at the die's temperature, and the amplifier's own
+noise figure at ss_hot is 3.12 dB from 100 ohm. The amplifier's noise
+optimum lies above 100 ohm differential (2.89 dB from 200 ohm at ss_hot on
+the transistors, in the datasheet's model section), so the lattice was
+detuned toward it rather than toward power. Swept at ss_hot and ff_cold with the inductor arm and the
+capacitor arm apart, the noise figure follows the capacitor arm and S11 at
+ff_cold follows both. Inductor arms of 76 ohm and capacitor arms of 90 ohm
+give 3.88 dB at ss_hot with S11 of -10.7 dB at ff_cold and 6.3 degrees of
+low-gain output phase balance there. Arms of 71 and 96 ohm gave 3.89 dB but
+8.5 degrees, and 80 and 84 ohm gave 3.91 dB with -10.6 dB of S11.
