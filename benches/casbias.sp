@@ -10,7 +10,10 @@ Thorn-wren cascode bias, drop of vcas below vdd
 Vdd   vdd 0 {vdd}
 Icas  icas 0 {icas_dc}
 
-Xcasb icas vcas vdd 0 tw_casbias
+* enable high
+Vpd   pd 0 0
+
+Xcasb icas vcas pd vdd 0 tw_casbias
 
 .control
 op

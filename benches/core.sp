@@ -16,7 +16,7 @@ Iref  vdd iref {iref_dc}
 * core with its bias, as in tw_lna
 Xcore  sp sn gp gn outp outn vcas 0      tw_core
 Xbias  iref gp gn icas vcas 0 vdd 0      tw_biasgen
-Xcasb  icas vcas vdd 0                   tw_casbias
+Xcasb  icas vcas 0 vdd 0                 tw_casbias
 XLs_p  sp 0  tw_ind l=14.5n
 XLs_n  sn 0  tw_ind l=14.5n
 

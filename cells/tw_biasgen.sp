@@ -49,6 +49,13 @@ XRsc sc vss vss rppd w=1u l=2.35u
 XRb_p bias gp vss rppd w=0.5u l=19u
 XRb_n bias gn vss rppd w=0.5u l=19u
 
+* gate clamps, off state
+* Off, C1 and C2 would swing each gate against the other side's source, so M1
+* and M2 would rectify a strong input. At 0 dBm and tt, 8 um clamps left 74 uA
+* and 16 um 31 uA, 24 um 12 uA. On, they lower A from 0.785 to 0.776.
+XMcp gp pd vss vss sg13_lv_nmos w=24u l=0.13u ng=8
+XMcn gn pd vss vss sg13_lv_nmos w=24u l=0.13u ng=8
+
 * decoupling, 30 ohm at 2.45 GHz
 XCdec bias vss cap_cmim w=38u l=38u
 

@@ -14,7 +14,7 @@ Xtank  outp outn swb vdd vss              tw_tank
 
 * bias and mode
 Xbias  iref gp gn icas vcas pd vdd vss    tw_biasgen
-Xcasb  icas vcas vdd vss                  tw_casbias
+Xcasb  icas vcas pd vdd vss               tw_casbias
 Xmode  hg en swb pd vdd vss              tw_mode
 
 * inductors, Q of 10

@@ -8,7 +8,7 @@
 .subckt tw_mode hg en swb pd vdd vss
 
 * power-down, high when en is low
-* Drives only the reference switch and its pull-down in tw_biasgen.
+* Drives the gates of every power-down device in tw_biasgen and tw_casbias.
 XMp0 pd en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XMn0 pd en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 

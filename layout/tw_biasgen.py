@@ -18,6 +18,7 @@ MC_W,   MC_L   = 1.5, 0.13      # icas copy
 MEN_W,  MEN_L  = 4.0, 0.13      # reference switch, two fingers
 MOFF_W, MOFF_L = 0.5, 0.13      # pull-down
 RB_W,   RB_L   = 0.5, 19.0      # Rb_p, Rb_n and their dummies
+CL_W,   CL_NG  = 24.0, 8        # gate clamps, each
 RSB_L          = 1.85
 RSC_L          = 2.35
 CAP_W, CAP_L   = 38.0, 38.0     # Cdec
@@ -26,7 +27,7 @@ CAP_W, CAP_L   = 38.0, 38.0     # Cdec
 # Floorplan (um)
 # =============================================================================
 RING_X1, RING_X2 = 43.1, 54.2   # inside of the substrate tie ring
-RING_Y1, RING_Y2 = 1.0, 38.2
+RING_Y1, RING_Y2 = 1.0, 43.2
 PAD        = 2.4                # via stacks beside the plate
 STACK_X    = 39.8               # 1.2 clear of the plate's Metal5
 ROW_Y      = 6.4                # mirror row active
@@ -41,6 +42,9 @@ MOFF_X, MOFF_Y = 51.0, 12.5
 RB_Y       = 18.0
 RB_PITCH   = 1.5
 RB_AXIS    = (RING_X1 + RING_X2) / 2
+CL_Y       = 39.0               # clamp active, above the gate feeds
+CL_GAP     = 0.6                # clamp to the axis
+PITCH      = 0.51
 
 VIA, VIA_SPACE = 0.19, 0.22
 TAP        = 0.26               # Metal2 over a strip
@@ -101,6 +105,7 @@ mc    = sheet.pcell("nmos", w=f"{MC_W}u", l=f"{MC_L}u", ng=1)
 moff  = sheet.pcell("nmos", w=f"{MOFF_W}u", l=f"{MOFF_L}u", ng=1)
 men   = sheet.pcell("pmos", w=f"{MEN_W}u", l=f"{MEN_L}u", ng=2)
 rb    = sheet.pcell("rppd", w=f"{RB_W}u", l=f"{RB_L}u")
+clamp = sheet.pcell("nmos", w=f"{CL_W}u", l="0.13u", ng=CL_NG)
 rsb   = sheet.pcell("rppd", w="1u", l=f"{RSB_L}u")
 rsc   = sheet.pcell("rppd", w="1u", l=f"{RSC_L}u")
 cap   = sheet.pcell("cmim", w=f"{CAP_W}u", l=f"{CAP_L}u")
@@ -142,6 +147,13 @@ sheet.place(moff, MOFF_X, MOFF_Y)
 rb_x = [RB_AXIS + (index - 1.5) * RB_PITCH - RB_W / 2 for index in range(4)]
 for x in rb_x:
     sheet.place(rb, x, RB_Y)
+
+# gate clamps above the feeds, mirrored about the axis
+cl_finger = CL_W / CL_NG
+cl_width = CL_NG * PITCH + 0.3
+cl_x = [RB_AXIS - CL_GAP - cl_width, RB_AXIS + CL_GAP]
+for x in cl_x:
+    sheet.place(clamp, x, CL_Y)
 
 
 # =============================================================================
@@ -239,11 +251,42 @@ box("m1", rb_x[1] + 0.02, rb_bottom[0], rb_x[2] + RB_W - 0.02, rb_bottom[1])
 via1(RB_AXIS, sum(rb_bottom) / 2)
 m2_line(RB_AXIS, bias_track[0], rb_bottom[1] + 0.03, width=0.3)
 
-# gp and gn leave the top edge alike, straight up on Metal2
+# gp and gn leave the top edge alike, straight up on Metal2 past their clamps
 port_top = RING_Y2 + 1.0
 for x in (rb_x[1], rb_x[2]):
     via1(x + RB_W / 2, sum(rb_top) / 2)
     m2_line(x + RB_W / 2, rb_top[0] - 0.03, port_top, width=0.3)
+
+
+# =============================================================================
+# Gate clamps
+# =============================================================================
+# sources up to the ring, drains onto gp and gn on Metal2, gates on pd
+drain_y = CL_Y + 0.07
+clamp_strap = (CL_Y - 0.48, CL_Y - 0.20)
+all_gates = []
+for x0, feed in zip(cl_x, (rb_x[1], rb_x[2])):
+    strips = [x0 + 0.15 + index * PITCH for index in range(CL_NG + 1)]
+    all_gates += [x0 + 0.405 + index * PITCH for index in range(CL_NG)]
+    for x in strips[0::2]:
+        box("m1", x - 0.08, CL_Y + 0.5, x + 0.08, RING_Y2 + 0.1)
+    for x in strips[1::2]:
+        strip_tap(x, CL_Y, CL_Y + cl_finger, at_top=False)
+    feed_x = feed + RB_W / 2
+    box("m2", min(strips[1], feed_x) - 0.15, drain_y - 0.05,
+        max(strips[-2], feed_x) + 0.15, drain_y + 0.65)
+
+# one contacted poly strap under both clamps, pd down the axis on Metal3
+box("poly", all_gates[0] - 0.15, clamp_strap[0] - 0.02, all_gates[-1] + 0.15, clamp_strap[1] + 0.02)
+for gate in all_gates:
+    box("cont", gate - 0.08, clamp_strap[0] + 0.06, gate + 0.08, clamp_strap[0] + 0.22)
+box("m1", all_gates[0] - 0.13, clamp_strap[0], all_gates[-1] + 0.13, clamp_strap[1])
+clamp_pd = sum(clamp_strap) / 2
+for y in (clamp_pd, pd_y):
+    box("via2", RB_AXIS - VIA / 2, y - VIA / 2, RB_AXIS + VIA / 2, y + VIA / 2)
+    box("m2", RB_AXIS - 0.3, y - 0.145, RB_AXIS + 0.3, y + 0.145)
+via1(RB_AXIS, clamp_pd)
+box("m3", RB_AXIS - 0.15, pd_y - 0.145, RB_AXIS + 0.15, clamp_pd + 0.145)
 
 # dummies: both ends on the ring
 for x, edge in ((rb_x[0], RING_X1 - 0.1), (rb_x[3], RING_X2 + 0.1)):
