@@ -1,8 +1,8 @@
 Thorn-wren input compression, low gain
 *-------------------------------------------------------------------------------
-* p1db.sp  2.45 GHz amplitude staircase, -35 to -2 dBm
+* p1db.sp  2.45 GHz amplitude staircase, -30 to +6 dBm
 *-------------------------------------------------------------------------------
-* Steps of 5 dB to -10 dBm, then of 1 dB. Each step holds 48 periods (19.59 ns),
+* Steps of 5 dB to -5 dBm, then of 1 dB. Each step holds 48 periods (19.59 ns),
 * and the gate bias, which follows the rectified signal over about 20 ns, still
 * drifts at its end, so the figure depends on the rate at which the drive rises
 * near the 1 dB point. Shorter steps, or a time step above 6 ps, moved the
@@ -16,8 +16,8 @@ Thorn-wren input compression, low gain
 
 .param f0 = 2.45e9
 .param tstep = {48/f0}
-.param pstart = -35
-.param pknee = -15
+.param pstart = -30
+.param pknee = -10
 * EMF of 0 dBm available from 100 ohm
 .param emf0 = 0.894427
 
@@ -47,7 +47,7 @@ Xload outp outn 0 mixer_load c={cload}
 * M1's current leaves its source through Ls (its mean) and the source
 * (the signal), so both are probed outside the drawn core.
 save v(emfp) v(emfn) v(inp) v(inn) v(outp) v(outn) i(vip) @r.xdut.xls.r1[i]
-tran 6p 274.3n 0 6p
+tran 6p 333.06n 0 6p
 let emf = v(emfp) - v(emfn)
 let vin = v(inp) - v(inn)
 let vout = v(outp) - v(outn)

@@ -3,8 +3,9 @@ Thorn-wren single-ended input, compression, low gain
 * p1db_se.sp  2.45 GHz amplitude staircase from 50 ohm, -20 dBm up
 *-------------------------------------------------------------------------------
 * The differential bench's step length and settling. Steps of 5 dB from
-* -20 dBm, then of 1 dB from -11 to +1 dBm, because the balun's loss puts the
-* 1 dB point about 1 dB above the differential input's.
+* -20 dBm, then of 1 dB from -5 to +6 dBm, because the balun's loss puts the
+* 1 dB point about 1 dB above the differential input's. rfin carries the pad
+* cell less its secondary protection's antenna diodes (benches/pad.sp).
 .include cells/tw_core.sp
 .include cells/tw_lna.sp
 .include cells/tw_balun.sp
@@ -18,7 +19,7 @@ Thorn-wren single-ended input, compression, low gain
 .param f0 = 2.45e9
 .param tstep = {48/f0}
 .param pstart = -20
-.param pknee = -13
+.param pknee = -8
 * EMF of 0 dBm available from 50 ohm
 .param emf0 = 0.632456
 
@@ -29,7 +30,7 @@ Iref  vdd iref {iref_dc}
 * 50 ohm source, stepped amplitude, into the pad
 Bemf  emf 0 v = emf0 * pow(10, min(pstart + 5 * floor(time / tstep), pknee + floor(time / tstep)) / 20) * sin(2 * pi * f0 * time)
 Rs    emf rfin 50 noisy=0
-Xpad  rfin vdd 0 rf_pad
+Xpad  rfin vdd 0 rf_pad_tran
 
 * mode pin low through 1 kohm
 Vhg   hgsrc 0 0

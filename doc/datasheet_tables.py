@@ -179,9 +179,15 @@ def read_bench(spec, bench, corner, name):
 # Tables
 # =============================================================================
 
+def single_ended(row):
+    return row["name"].startswith("se_")
+
+
 def results(corners, rows, values):
     lines = []
     for row in rows:
+        if single_ended(row):
+            continue
         cells = [row["name"], row.get("unit", ""), limit_text(row)]
         worst = None
         for corner in corners:
@@ -203,6 +209,25 @@ def results(corners, rows, values):
         cells += [f"{worst:.4g}", status + (" (stretch)" if row.get("stretch") else "")]
         lines.append(cells)
     return rst_table(["Row", "Unit", "Limit"] + corners + ["Worst", "Status"], lines)
+
+
+def single_ended_results(corners, rows, values):
+    """tt and worst figure of the single-ended rows, with the bench of each."""
+    lines = []
+    for row in filter(single_ended, rows):
+        found = [(corner, value) for corner in corners
+                 for value in values.get((row["name"], corner), [])]
+        if not found:
+            raise TableError(f"row {row['name']} has no figure at any corner")
+        typical = [value for corner, value in found if corner == "tt"]
+        if not typical:
+            raise TableError(f"row {row['name']} has no figure at tt")
+        corner, worst = min(found, key=lambda item: margin(row, item[1]))
+        status = "met" if margin(row, worst) >= 0 else "missed"
+        lines.append([row["name"], row.get("unit", ""), limit_text(row),
+                      row["figure"].split(".")[0], f"{min(typical, key=lambda v: margin(row, v)):.4g}",
+                      f"{worst:.4g}", corner, status])
+    return rst_table(["Row", "Unit", "Limit", "Testbench", "tt", "Worst", "At", "Status"], lines)
 
 
 def setting_text(setting):
@@ -296,6 +321,7 @@ def main(argv=None):
         corners, rows = read_config()
         blocks = {
             "results": results(corners, rows, read_values(args.spec)),
+            "single-ended": single_ended_results(corners, rows, read_values(args.spec)),
             "margins": margins(rows, read_settings(args.spec)),
             "parameters": parameters(args.spec, corners),
             "agreement": agreement(args.spec, corners),

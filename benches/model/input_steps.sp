@@ -1,6 +1,6 @@
 Thorn-wren model block: input stage compression
 *-------------------------------------------------------------------------------
-* input_steps.sp  input stage under a 2.45 GHz staircase, -30 to +2 dBm
+* input_steps.sp  input stage under a 2.45 GHz staircase, -30 to +6 dBm
 *-------------------------------------------------------------------------------
 * The input block of input.sp with its outputs held at vdd. Steps of 6 dB to
 * -12 dBm, then of 2 dB, each of 48 periods as in the p1db testbench.
@@ -39,7 +39,7 @@ Xdut  inp inn outp outn hg en iref vdd 0 tw_input
 .options method=gear reltol=1e-4 klu
 .control
 save v(emfp) v(emfn) v(inp) v(inn) i(vip) i(vin) i(vop) i(von)
-tran 6p 195.93n 0 6p
+tran 6p 235.1n 0 6p
 let emf = v(emfp) - v(emfn)
 let vin = v(inp) - v(inn)
 let iin = i(vip) - i(vin)

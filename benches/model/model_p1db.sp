@@ -11,8 +11,8 @@ Thorn-wren model bench: the Verilog-A model, low-gain compression
 
 .param f0 = 2.45e9
 .param tstep = {48/f0}
-.param pstart = -35
-.param pknee = -15
+.param pstart = -30
+.param pknee = -10
 * EMF of 0 dBm available from 100 ohm
 .param emf0 = 0.894427
 
@@ -36,7 +36,7 @@ Xload outp outn 0 mixer_load c={cload}
 
 .options method=gear reltol=1e-4 klu
 .control
-tran 6p 274.3n 0 6p
+tran 6p 333.06n 0 6p
 let emf = v(emfp) - v(emfn)
 let vout = v(outp) - v(outn)
 write model_p1db.raw emf vout
