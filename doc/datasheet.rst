@@ -273,7 +273,7 @@ leakage through Ld. The wake-up is set by the reference charging the
 gate-bias decoupling and the coupling capacitors, and meets the project's
 goal of 200 ns at every corner. The locked start-up row runs with en tied
 high through 1 kohm during the supply ramp. The behavioural model of
-section 11 wakes within 4 ns of the transistors at tt and ss_cold (Figure 5).
+section 11 wakes within 4 ns of the transistors at tt and ss_cold (Figure 11).
 
 A change of hg kicks the outputs' common mode through the bank switch's gate
 charge: 73.5 mV at tt in the tran testbench of the same run, back within a
@@ -331,16 +331,17 @@ Every block but the four inductors is drawn, each from the kit's PCells by
 its own KLayout script in ``layout/``, and each picture below is drawn by
 the same script as its GDS (``make picture``). The top level is not drawn.
 
-==========  ========================  ==============  ==========
-Block       Script                    Size (um)       Area (um2)
-==========  ========================  ==============  ==========
-tw_core     ``layout/tw_core.py``     79.10 by 67.00  5299.7
-tw_tank     ``layout/tw_tank.py``     14.06 by 33.33  468.6
-tw_biasgen  ``layout/tw_biasgen.py``  55.43 by 39.80  2206.1
-tw_casbias  ``layout/tw_casbias.py``  45.86 by 42.83  1964.2
-tw_mode     ``layout/tw_mode.py``     10.21 by 7.87   80.4
-all                                                   10019.0
-==========  ========================  ==============  ==========
+==========  ========================  ================  ==========
+Block       Script                    Size (um)         Area (um2)
+==========  ========================  ================  ==========
+tw_core     ``layout/tw_core.py``     79.10 by 67.00    5299.7
+tw_tank     ``layout/tw_tank.py``     14.06 by 33.33    468.6
+tw_biasgen  ``layout/tw_biasgen.py``  55.43 by 39.80    2206.1
+tw_casbias  ``layout/tw_casbias.py``  45.86 by 42.83    1964.2
+tw_mode     ``layout/tw_mode.py``     10.21 by 7.87     80.4
+tw_balun    ``layout/tw_balun.py``    125.86 by 159.16  20032
+all                                                     30051
+==========  ========================  ================  ==========
 
 In the core, each half of the input pair is placed p n p or n p n with
 dummies at both ends, so M1's and M2's centroids meet within a finger pitch,
@@ -377,6 +378,11 @@ Figure 8. Drawn cascode bias, tw_casbias.
 .. image:: tw_mode.png
 
 Figure 9. Drawn mode block, tw_mode.
+
+.. image:: tw_balun.png
+
+Figure 10. Drawn balun capacitors, tw_balun, with the two 5 pF plates of each
+DC block in the columns and the lattice capacitors Cb1 and Cb2 above them.
 
 11. Behavioural model
 =====================
@@ -537,12 +543,12 @@ Wake-up                       ns    105.31 / 106.12  119.18 / 120.00  91.43 / 92
 The two-tone run of the transistors at tt (``make twotone``, the extracted
 blocks, ``signoff sim records/twotone.toml twotone --corner tt``, on this
 release) reads an IIP3 of 3.6 dBm where the products have a slope of 3,
-against 3.75 dBm on the model at tt (Figure 4). Figure 5 shows the wake-up
+against 3.75 dBm on the model at tt (Figure 4). Figure 11 shows the wake-up
 of both at tt.
 
 .. image:: wake.png
 
-Figure 5. Gain after the enable edge less the gain of an always-on
+Figure 11. Gain after the enable edge less the gain of an always-on
 amplifier, period by period, transistors with the extracted blocks and the
 Verilog-A model, tt, from the same run. The two agree within about 1 dB
 from 60 ns on and reach 0.5 dB 0.8 ns apart; before 40 ns the model's lags
@@ -560,12 +566,96 @@ and settled, from 1 to 10 GHz, with the reference within about 20 % of
 - noise while the bias is moving, or at another bias, since the noise
   densities are those of the fit;
 - the first 40 ns after the enable edge, where its gain starts 32 dB down
-  rather than off (Figure 5);
+  rather than off (Figure 11);
 - low-gain compression beyond +2 dBm, the end of the fitted staircase, and
   the gate bias's slow drift after a change of level, which it does not
   hold.
 
-12. Comparison with published work
+12. Single-ended input
+======================
+
+The second top level, ``tw_lna_se`` in ``cells/tw_lna_se.sp``, takes one
+50 ohm single-ended pin, rfin, in place of inp and inn. A lumped LC lattice
+balun in front of tw_lna turns it into the differential drive, so a sensor
+node's antenna line needs no balun on the board. Every other port is tw_lna's.
+
+::
+
+  rfin --+-- Cblk1 -- Lb ------+---- inp --+
+         |                     |           |
+         +-- Cb1 --+          Cb2          |  tw_lna, Ls+ and Ls- one
+                   |           |           |  centre-tapped coupled pair
+                   +-----------|--- inn ---+
+                   |          vss
+                  Lb2
+                   |
+                 Cblk2
+                   |
+                  vss
+
+The parts of the lattice are given in the table below. The capacitors are
+drawn as the block tw_balun (section 10), and the inductors are lumped with a
+Q of 10, as every other inductor.
+
+=========  ==================  ===============================================================
+Part       Value               Reason
+=========  ==================  ===============================================================
+Lb, Lb2    5.36 nH, Q of 10    76 ohm arms at 2.45 GHz, with 0.42 nH to cancel the DC block
+Cb1, Cb2   0.72 pF, cap_cmim   90 ohm arms, above the inductor arms, a noise match
+Cblk1, 2   10 pF, cap_cmim     DC block in series with each inductor, so rfin carries no DC
+Ls         14.5 nH a side,     centre-tapped pair, each half 22.3 ohm as before, so the
+           k of 0.7            differential figures of tw_lna are unchanged
+=========  ==================  ===============================================================
+
+No lattice inductor lies across Ls at DC, so ID1 and ID2 are those of tw_lna
+alone (rows se_id1 and se_id2). The coupled Ls lowers the common-mode
+impedance of the amplifier's inputs at 2.45 GHz from 169 + j162 ohm to
+25 + j40 ohm a side (cm testbench at tt, before and after), which a lattice
+of Q = 10 inductors needs to stay balanced.
+
+The lattice is detuned from a power match toward the amplifier's noise
+optimum, which lies above 100 ohm differential. With equal 71 ohm arms the
+noise figure from 50 ohm was 4.09 dB at ss_hot against the limit of 4.0 dB.
+The chosen arms trade it for S11, which is worst at ff_cold (Design failures,
+section 34).
+
+Every figure of this section assumes rfin bonded through the kit's analog pad
+cell, sg13g2_IOPadAnalog, with its clamps and diodes on a 3.3 V pad ring, as
+the testbenches load it (about 175 fF with 1.5 kohm in parallel at 2.45 GHz).
+The single-ended rows are given in the table below with their testbench, the
+figure at tt and the worst over the four corners, from the same run as
+section 4, with tw_balun extracted from its layout.
+
+.. single-ended table generated by doc/datasheet_tables.py: start
+
+.. single-ended table generated by doc/datasheet_tables.py: end
+
+The lattice's own loss and the output balance at 2.45 GHz, high gain, are
+given in the table below. The loss is the power entering rfin over the power
+entering the amplifier's inputs, so it holds the pad and the lattice but not
+the mismatch; the mismatch loss is given beside it. They come from copies of
+the ac_se testbench with zero-volt probes between tw_balun and tw_lna, run at
+each corner on the work tree of this release with tw_balun extracted.
+
+======================================  ======  ======  =======  =======
+Figure                                  tt      ss_hot  ff_cold  ss_cold
+======================================  ======  ======  =======  =======
+Pad and lattice loss (dB)               0.95    0.91    1.02     0.95
+Mismatch loss at rfin (dB)              0.21    0.08    0.38     0.20
+Input balance, HG (dB, degrees)         0.11,   0.58,   0.52,    0.66,
+                                        11.1    5.2     17.8     6.4
+Output balance, HG (dB, degrees)        0.08,   0.10,   0.06,    0.11,
+                                        1.1     0.4     1.9      0.5
+Output balance, LG (dB, degrees)        0.11,   0.27,   0.09,    0.27,
+                                        3.9     1.7     6.2      2.0
+======================================  ======  ======  =======  =======
+
+The outputs are better balanced than the inputs, because the amplifier's
+cross-coupled pair rejects the common mode that the lattice leaves. In low
+gain the bank carries no common-mode current, so more of it reaches the
+outputs.
+
+13. Comparison with published work
 ==================================
 
 Two published capacitor cross-coupled or gm-boosted common-gate amplifiers
@@ -596,7 +686,7 @@ At tt, Thorn-wren's noise figure lies 0.7 dB above the published
 cross-coupled stage's and 0.9 dB above the gm-boosted design's, for less
 supply current than the first and less power than the second.
 
-13. Sign-off
+14. Sign-off
 ============
 
 The project's sign-off is ``signoff`` (``make test`` runs it on each

@@ -7,13 +7,16 @@ Design review of the plan
 
 Each fault found in the plan of the amplifier is kept below with its failing
 case, its severity, the fix and the run that covers it. DR1 to DR5, R2-1,
-R3-1 to R4-5, R5-1 to R5-14 and P10-1 to P10-5 were found by reading the plan
-and the built circuit and working cases by hand, R5 with runs of the built
-amplifier as well; P1 was found by hand calculation while sizing the cascodes.
+R3-1 to R4-5, R5-1 to R5-14, P10-1 to P10-5 and P11-1 to P11-6 were found by
+reading the plan and the built circuit and working cases by hand, R5 and R6
+with runs of the built amplifier as well; P1 was found by hand calculation
+while sizing the cascodes.
 The figures come from one ``signoff run signoff/lna.toml`` with the drawn
 core extracted and the other blocks on the schematic, unless a row says
 otherwise. The rows R5-1 to R5-5 and P10-2 name their own runs, made with
-every block but the inductors drawn and extracted.
+every block but the inductors drawn and extracted, and P11-1 to R6-2 come
+from ``signoff sim`` runs of their testbenches at each corner on the work
+tree of this release, with every block but the inductors extracted.
 
 .. list-table::
    :header-rows: 1
@@ -407,6 +410,65 @@ every block but the inductors drawn and extracted.
        the port was added.
      - ac and noise at tt before and after the rename: gain_hg_db 24.421,
        nf_hg_db 2.264, both unchanged.
+   * - P11-1
+     - tw_ind's series resistance is also its DC resistance, so a lattice
+       inductor from inn to vss would put 7.1 ohm across Ls- at DC and
+       raise ID2 by about 21 %, and one from rfin to inp would hand inp's DC
+       to the antenna.
+     - high
+     - A 10 pF DC block (two cap_cmim plates) in series with each lattice
+       inductor, absorbed by 0.42 nH more inductance; Lb2 is not merged
+       with Ls-, and rfin touches capacitors only.
+     - power_se at every corner, ID1 and ID2 each: 1.5295 mA and 1.97 %
+       from 30 times iref at tt, 7.75 % at worst (ff_cold), exactly
+       tw_lna's own figures.
+   * - P11-2
+     - The balun's and the pad's loss counts at the die's temperature, so
+       the noise figure from 50 ohm at ss_hot sits at the 4.0 dB limit.
+     - high
+     - The lattice is a noise match rather than a power match: inductor
+       arms of 76 ohm and capacitor arms of 90 ohm move the amplifier's
+       source toward its noise optimum above 100 ohm (Design failures,
+       section 34). Equal 71 ohm arms read 4.09 dB at ss_hot.
+     - noise_se at every corner: 3.10 dB at tt, 3.89 dB at ss_hot.
+   * - P11-3
+     - With separate Ls+ and Ls- the inputs' common-mode impedance is high,
+       so a lattice of Q = 10 inductors leaves the inputs 2.5 dB and 20
+       degrees apart, and low gain passes common mode 3.4 times larger.
+     - high
+     - Ls+ and Ls- are one centre-tapped coupled pair, ``cells/tw_indc.sp``,
+       k of 0.7, each half 14.5 nH/(1+k) with today's 22.3 ohm, so the
+       differential inductance, Q and DC drop are unchanged. The cm
+       testbench resets the circuit before its low-gain transient, because
+       ngspice starts a transient of coupled inductors after an ac analysis
+       from a wrong initial solution (Design failures, section 33).
+     - ac, noise and power at tt before and after: gain_hg_db 23.649,
+       nf_hg_db 2.3691, p_hg_mw 3.7646, all unchanged; common-mode input
+       impedance at 2.45 GHz 168.6 + j161.7 ohm a side before, 25.4 + j40.4
+       ohm after (cm). ac_se: output balance 0.27 dB and 6.2 degrees at
+       worst (low gain, ss_cold and ff_cold); cm_decay and se_cm_decay under
+       5e-4 at every corner.
+   * - P11-4
+     - The plan took a sqrt(2) voltage step through the lattice, which is an
+       impedance inverter.
+     - low
+     - The budget takes abs(Zd)/X; the noise match lowers the step further.
+     - ac_se: se_gain_hg 23.09 dB at tt, 22.76 dB at worst (ss_hot).
+   * - P11-5
+     - measure/noise.py defaulted to 100 ohm and measure/p1db.py fixed it,
+       so a 50 ohm testbench would read a 3.9 dB noise figure as 2.4 dB and
+       P1dB 3 dB low.
+     - low
+     - Both take the source resistance as an option (--rs), and the
+       single-ended benches pass 50 ohm.
+     - pytest: known-answer records at 50 ohm that read 2.38 dB and 3.01 dB
+       lower when read at 100 ohm, each asserted.
+   * - P11-6
+     - A 33-step single-ended staircase would cost CI 5 to 7 minutes.
+     - low
+     - p1db_se starts at -20 dBm with 5 dB steps to -11 dBm, then 1 dB
+       steps to +1 dBm, 15 steps, and runs at tt alone.
+     - p1db_se at tt: SEIP1DB.
 
 2. Found sound
 ==============

@@ -254,7 +254,7 @@ def test_retarget_needs_the_amplifier():
 def test_model_staircase_is_the_p1db_testbench_s():
     check_staircase()
     deck = (ROOT / "benches" / "p1db.sp").read_text()
-    assert staircase_lines(deck) != staircase_lines(deck.replace("pknee = -15", "pknee = -14"))
+    assert staircase_lines(deck) != staircase_lines(deck.replace("pknee = -10", "pknee = -9"))
 
 
 # =============================================================================

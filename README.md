@@ -62,13 +62,13 @@ Every row of the specification's limits and the project's own rows are listed
 below with the tt figure and the worst figure over the corners tt, ss_hot,
 ff_cold and ss_cold. The figures come from `signoff run signoff/lna.toml -j 7`
 in the work tree of this release, which ended SIGNOFF PASS; the clean-clone
-runs of `.ci/run` in section 8 gave the same figures. In that run every drawn block
+runs of `.ci/run` in section 9 gave the same figures. In that run every drawn block
 (`tw_core`, `tw_tank`, `tw_biasgen`, `tw_casbias` and `tw_mode`) is simulated
 as extracted from its layout with capacitance, and the four inductors on the
 schematic; the top level's routes between blocks keep their estimated wire
 loads, since the top level is not drawn. The model rows come from the
 Verilog-A model, whose parameters are taken from block runs at the same corner
-(section 7). Where a row runs at several settings (its `at`), the tt column
+(section 8). Where a row runs at several settings (its `at`), the tt column
 lists each. The datasheet, `doc/datasheet.rst`, holds every corner's figure.
 
 | Row | Limit | tt | Worst (corner) | Met | Source |
@@ -188,9 +188,56 @@ leakage from Ld, against a limit of 10 uA. The locked
 start-up row runs with en tied high through 1 kohm during the supply ramp.
 The wake-up meets the project's 200 ns goal at every corner. The Verilog-A
 model has the en pin and draws the supply current, and wakes within 4 ns of
-the transistors at tt and ss_cold (section 7).
+the transistors at tt and ss_cold (section 8).
 
-## 5. Margins of use
+## 5. Single-ended input
+
+The second top level, `tw_lna_se` in `cells/tw_lna_se.sp`, takes a 50 ohm
+single-ended antenna line at one pin, rfin, so a user needs no balun on the
+board. A lumped LC lattice turns it into tw_lna's differential drive. Its
+capacitors and their DC blocks are the drawn block `tw_balun`, and its
+inductors are lumped with a Q of 10 in the top level.
+
+```
+  rfin --+-- Cblk1 (10 pF) -- Lb (5.36 nH) --+------- inp --+
+         |                                   |              |
+         +-- Cb1 (0.72 pF) --+         Cb2 (0.72 pF)        |  tw_lna
+                             |               |              |
+                             +---------------|---- inn -----+
+                             |              vss
+                       Lb2 (5.36 nH) -- Cblk2 (10 pF) -- vss
+```
+
+The ports of `tw_lna_se` are those of tw_lna, with rfin in place of inp and
+inn.
+
+| Port | Kind | Function |
+|---|---|---|
+| rfin | RF input | 50 ohm single-ended, from the chip's pad, no DC path to any node |
+| outp, outn, hg, en, iref, vdd, vss | as tw_lna | as tw_lna |
+
+Each lattice inductor has a DC block in series, so no inductor lies across Ls
+at DC and the bias of tw_lna is unchanged. Ls+ and Ls- are one centre-tapped
+coupled pair (`cells/tw_indc.sp`, k of 0.7) in both top levels. It leaves
+every differential figure of tw_lna unchanged and lowers the common-mode
+impedance of the inputs, which the lattice needs to stay balanced. The
+lattice's arms (76 ohm inductors, 90 ohm capacitors at 2.45 GHz) are a noise
+match rather than a power match, because the noise figure from 50 ohm at
+ss_hot is the tightest row. The testbenches load rfin with the kit's analog
+pad cell, sg13g2_IOPadAnalog, on a 3.3 V pad ring, and the figures assume a
+part bonded that way.
+
+The single-ended rows are listed below with their testbench, the tt figure and
+the worst over the four corners, from the run of section 3, with tw_balun
+extracted from its layout.
+
+SETABLE
+
+The pad and the lattice lose about 1 dB (0.91 to 1.02 dB over the corners),
+and the outputs stay within 0.3 dB and 7 degrees of balance in both ranges
+(datasheet, section 12).
+
+## 6. Margins of use
 
 The specification fixes a 100 ohm source, a 50 uA reference, inductors of
 nominal value and an estimated mixer load. The project's own rows hold the
@@ -213,7 +260,7 @@ stays 1:30. The same 20 samples at 45 uA run at ss_hot and ss_cold instead of
 tt give a mean less 3 sigma of 1.28 and 1.29 mA (Design failures, section
 20); the row is judged at tt.
 
-## 6. Layout
+## 7. Layout
 
 Every block but the four inductors is drawn, each from the kit's PCells by
 its own short KLayout script in `layout/` (`make layout` writes every GDS to
@@ -285,7 +332,7 @@ by 0.005 dB at ss_hot, which stays on the pending list. The gain imbalance of
 the nominal halves with RC is 0.015 dB at tt and 0.013 dB at ss_hot, within
 its 0.1 dB target.
 
-## 7. Model
+## 8. Model
 
 `model/tw_lna.va` is a continuous-time Verilog-A model for OpenVAF (`make
 model` compiles it into `build/model/`) with the pins of `tw_lna`, so it can
@@ -323,7 +370,7 @@ the output match and reverse transmission, the off state's leakage and
 feedthrough, a reference far from 50 uA, and noise while the bias is not
 settled.
 
-## 8. Use
+## 9. Use
 
 `make sim` runs every testbench at tt, side by side on all cores, and
 prints the results table; on this 8-core machine it took 6 min 57 s, where
@@ -375,7 +422,7 @@ holds the gain imbalance goal, the RC record's noise target at ss_hot, the
 time of `make sim` and a gap in the kit's DRC deck, none of which fails a row
 of the sign-off.
 
-## 9. Files
+## 10. Files
 
 | Folder | Contents |
 |---|---|
