@@ -45,8 +45,9 @@ Xload outp outn 0 mixer_load c={cload}
 
 .options method=gear reltol=1e-4 klu
 .control
-* M1's whole current leaves through its half of Ls, because the lattice holds
-* no DC path, and the signal part of it is what the peak figure reads.
+* M1's bias leaves through its half of Ls alone, because the lattice holds no
+* DC path. The signal current leaves mostly through the lattice, so the
+* peak figure printed beside P1dB reads only the part in Ls.
 save v(emf) v(outp) v(outn) @r.xdut.xlna.xls.r1[i]
 tran 6p 293.9n 0 6p
 let emf = v(emf)

@@ -558,3 +558,71 @@ ff_cold follows both. Inductor arms of 76 ohm and capacitor arms of 90 ohm
 give 3.88 dB at ss_hot with S11 of -10.7 dB at ff_cold and 6.3 degrees of
 low-gain output phase balance there. Arms of 71 and 96 ohm gave 3.89 dB but
 8.5 degrees, and 80 and 84 ohm gave 3.91 dB with -10.6 dB of S11.
+
+35. The coupled Ls pair moved the 1 dB point past the staircase
+===============================================================
+
+With Ls+ and Ls- coupled, the p1db testbench at tt gave no figure: the
+low-gain gain fell only 0.53 dB by -2 dBm, the staircase's last step. With
+the same blocks and the two inductors apart it fell 1 dB at -3.70 dBm. The
+inputs' common mode now sees about 2.6 nH rather than 14.5 nH, so the
+even-order current that each half rectifies at high drive moves the sources
+far less, and the pair compresses later. The staircase now takes 5 dB steps
+to -5 dBm and 1 dB steps to +6 dBm, 17 steps (333 ns), and the model's copy
+and its input block's fitting staircase (to +6 dBm) follow it. ip1db_lg then
+reads +0.92 dBm at tt (``signoff sim signoff/lna.toml p1db --corner tt``).
+
+36. The kit's pad cell stalled the single-ended staircase
+=========================================================
+
+p1db_se ran for more than 20 minutes at tt without ending, where the
+differential staircase takes about 3. With the pad cell's parts run one at a
+time under a 0 dBm tone, the secondary protection's small dantenna diode on
+padres stalled the transient at the tone's first peak, and with it removed
+the primary DCN diode stopped the run at 98 ns with "timestep too small" at
+its internal node, with and without KLU, at 3 ps steps, and with gmin or
+rshunt raised. The diode model pairs a transit time of 700 ns with a series
+resistance of about 0.2 Mohm. The staircase's pad keeps the kit's clamps and
+protection resistor and replaces the diodes by their admittance at 2.45 GHz
+(23.8 fF with 1.68 kohm), so that it presents the full cell's 174 fF with
+1.50 kohm at tt. Every other single-ended testbench runs the full cell.
+
+37. The off state gave way under a strong input
+===============================================
+
+With en low, a 2.45 GHz tone at the input drew 240 uA at -5 dBm and passed
+the output only 18 dB below the input at 0 dBm (off_blocker testbench at
+tt). The coupling capacitors drive each gate opposite to its source, so M1
+conducted on the negative half-cycles, and M3 passed the current because
+vcas rested at vdd. Taking vcas to vss alone, through an NMOS with a PMOS
+header in series with Rc, left 16.2 uA at -5 dBm against the row's 10 uA.
+Gate clamps from gp and gn to vss, gated by pd, were added beside it: 8 um
+gave 74 uA and -32.1 dB at 0 dBm, 16 um 31 uA and -36.7 dB, and 24 um, the
+width kept, 11.8 uA and -43.2 dB. The first drawings of both changed blocks
+failed DRC on Metal1 and Metal2 minimum area at the new gate straps and via
+pads, and on a 0.195 um Metal2 space in tw_casbias, fixed by wider pads and
+a shorter drain route.
+
+38. The model's low-gain compression came out too soft
+======================================================
+
+After the coupled Ls pair moved the transistors' low-gain 1 dB point to
++0.92 dBm at tt, the model compressed by only 0.92 dB at +6 dBm, the end of
+the staircase, so model_p1db gave no figure (``signoff sim
+signoff/lna.toml model model_p1db --corner tt``). The model's limiter follows
+the input block within 0.04 dB up to +6 dBm, so the extra compression of the
+whole amplifier arises where the input block holds its outputs at vdd. Three
+attempts, each run at tt on the model_p1db staircase:
+
+- The input block's fitting staircase was extended from +2 to +6 dBm with
+  the testbench's, which left the model at 0.92 dB of compression at +6 dBm.
+- The high-gain output edge applied in low gain as well put the model's 1 dB
+  point at -2.84 dBm against the transistors' +0.92 dBm, 3.76 dB early.
+- An edge fitted to the output block run in low gain up to 6.3 mA a side
+  followed it no closer than 0.64 dB, because that block compresses by the
+  cascode cutting off once the drive exceeds the bias current, a limit the
+  input block already holds, and not by the output swing.
+
+The row stays in the pending list. The likely cause, not yet shown by a run,
+is the outputs' common mode at twice the tone, which in low gain sees the
+unloaded tank and which neither block carries.
