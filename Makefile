@@ -5,7 +5,7 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/lna.toml
-BENCHES := wake p1db model model_p1db tran ac sp noise power startup cm off
+BENCHES := wake p1db p1db_se model model_p1db tran ac sp noise power startup cm off off_blocker ac_se sp_se noise_se power_se cm_se
 JOBS    ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
