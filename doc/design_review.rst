@@ -468,7 +468,28 @@ tree of this release, with every block but the inductors extracted.
      - low
      - p1db_se starts at -20 dBm with 5 dB steps to -11 dBm, then 1 dB
        steps to +1 dBm, 15 steps, and runs at tt alone.
-     - p1db_se at tt: SEIP1DB.
+     - p1db_se at tt: se_ip1db_lg +1.61 dBm in 294 s (Design failures,
+       section 36 for the pad's stand-in in this testbench).
+   * - R6-1
+     - The iref pin sits 0.73 V up at tt and 0.79 V at ss_cold, leaving
+       0.29 V for the reference source, and no document stated it.
+     - low
+     - Own row iref_headroom (vdd less v(iref)) of at least 0.25 V; the
+       pin's range is in the port tables of the README and the datasheet.
+     - power at every corner: 0.474 V at tt, 0.289 V at worst (ss_cold).
+   * - R6-2
+     - With en low, a 2.45 GHz tone drove each gate against its source
+       through the coupling capacitors, so M1 conducted on negative
+       half-cycles and M3, with vcas at vdd, passed the current: 246 uA at
+       -5 dBm and only 3.3 dB of isolation at 0 dBm.
+     - medium
+     - When off, a PMOS header opens Rc's path and an NMOS takes vcas to
+       vss (tw_casbias), and 24 um NMOS clamps hold gp and gn at vss
+       (tw_biasgen). vcas alone left 16.2 uA at -5 dBm (Design failures,
+       section 37).
+     - off_blocker at every corner: 0.25 uA at -5 dBm and -42.5 dB at
+       0 dBm at tt; 0.34 uA (ss_hot) and -39.8 dB (ff_cold) at worst. The
+       off state takes about -0.3 dBm at tt before it draws 10 uA.
 
 2. Found sound
 ==============

@@ -623,6 +623,9 @@ attempts, each run at tt on the model_p1db staircase:
   cascode cutting off once the drive exceeds the bias current, a limit the
   input block already holds, and not by the output swing.
 
-The row stays in the pending list. The likely cause, not yet shown by a run,
-is the outputs' common mode at twice the tone, which in low gain sees the
-unloaded tank and which neither block carries.
+The row stays in the pending list. Part of the cause is the outputs' common
+mode, which neither block carries: a scratch copy of the p1db testbench at tt
+with an ideal 1 S common-mode conductance on the outputs (the differential
+mode untouched) moved the transistors' 1 dB point from +0.92 to +1.85 dBm,
+while still compressing 2.5 dB at +6 dBm against the model's 0.92 dB. The
+rest was not traced.

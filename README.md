@@ -14,8 +14,10 @@ running while it is off.
 
 ## 1. Block diagram
 
-The IP is the subcircuit `tw_lna` in `cells/tw_lna.sp`. The four inductors are
-lumped models with a Q of 10 and sit in the top level only. The input pair,
+The IP is the subcircuit `tw_lna` in `cells/tw_lna.sp`, and `tw_lna_se` puts
+a single-ended 50 ohm input in front of it (section 5). The inductors are
+lumped models with a Q of 10 and sit in the top levels only; Ls+ and Ls- are
+one centre-tapped coupled pair (`cells/tw_indc.sp`, k of 0.7). The input pair,
 the cascodes and the coupling capacitors form the drawn core, `tw_core`.
 
 ```
@@ -49,7 +51,7 @@ The ports of `tw_lna` are listed below.
 | outp, outn | RF output | into the mixer, DC at vdd through Ld |
 | hg | CMOS input | 1 selects high gain, 0 low gain, static in use |
 | en | CMOS input | 1 on, in the range that hg selects, 0 off, static in use |
-| iref | current input | 50 uA reference sunk by the bias generator, blocked when off |
+| iref | current input | 50 uA reference sunk by the bias generator, blocked when off; the pin sits at 0.69 to 0.79 V, at least 0.289 V below vdd (row iref_headroom) |
 | vdd, vss | supply | 1.08 to 1.32 V |
 
 The mixer input is an estimate of 150 fF from each output to vss. The tank is
@@ -154,7 +156,9 @@ the reference current flows to vss when off, and the off row fails at about
 Each block's shortest testbench was also run once at the crossings of the
 ranges outside the four corners, by `make crossings`. The corners and results
 are in Thorn-wren at the crossings of the ranges, section 5, from a run on
-this release, where every row is met at all five crossings. The off bench
+the release before this one (before the coupled Ls pair, the power-down
+clamps and the single-ended input; not rerun since), where every row was met
+at all five crossings. The off bench
 runs there too; the wake bench, at about 11 minutes a corner with every block
 extracted, does not.
 
@@ -163,7 +167,10 @@ extracted, does not.
 With en low, tw_mode raises pd, which opens a PMOS switch between the iref pin
 and the bias generator and pulls the generator's reference node to vss. The
 mirror, the icas copy and, through Rb, the gates of M1 and M2 then sit at vss,
-and the input pair carries no current. The outputs stay at vdd through Ld and
+and the input pair carries no current. NMOS clamps hold both gates at vss, and
+tw_casbias opens Rc's path and takes vcas to vss, so the cascodes block and a
+strong tone at the input cannot turn the pair on through the coupling
+capacitors. The outputs stay at vdd through Ld and
 the inputs at vss through Ls, so neither the mixer nor the antenna side sees a
 DC step. A reference left running sees its pin rise to vdd and delivers
 nothing. tw_mode also holds the bank switch closed while off. No ideal switch
@@ -182,6 +189,8 @@ the same deck. The figures of the run of section 3 are listed below.
 | off current at -20 C (uA) | 0.0021 | 0.00026 | 0.014 | 0.00026 |
 | off current at 85 C (uA) | 0.25 | 0.039 | 1.09 | 0.039 |
 | wake-up to within 0.5 dB (ns) | 106 | 120 | 93 | 126 |
+| off current with a -5 dBm tone (uA), row off_blocker | OB1 |
+| output less input with a 0 dBm tone (dB), row off_isolation | OB2 |
 
 Most of the off current at ff_cold and 85 C is the input pair's subthreshold
 leakage from Ld, against a limit of 10 uA. The locked
@@ -189,6 +198,12 @@ start-up row runs with en tied high through 1 kohm during the supply ramp.
 The wake-up meets the project's 200 ns goal at every corner. The Verilog-A
 model has the en pin and draws the supply current, and wakes within 4 ns of
 the transistors at tt and ss_cold (section 8).
+
+The off_blocker testbench holds en low and drives a 2.45 GHz tone from the
+100 ohm source for 120 ns, and reads the mean current from vdd plus the
+reference's over the last 20 ns and the output over the input amplitude. The
+off state takes up to about -0.3 dBm at tt below 10 uA (a sweep at tt read
+2.0, 4.8, 7.8 and 13.1 uA at -2, -1, -0.5 and 0 dBm).
 
 ## 5. Single-ended input
 
@@ -273,10 +288,11 @@ inductors, is not drawn; its routes keep their estimated wire loads.
 |---|---|---|---|
 | tw_core (M1 to M4, Cc1, Cc2, vcas decoupling) | `layout/tw_core.py` | 79.10 by 67.00 | 5299.7 |
 | tw_tank (Rq, Rlg, bank switch) | `layout/tw_tank.py` | 14.06 by 33.33 | 468.6 |
-| tw_biasgen (mirror, Rb, icas copy, reference switch, decoupling) | `layout/tw_biasgen.py` | 55.43 by 39.80 | 2206.1 |
-| tw_casbias (Rc, Rf, decoupling) | `layout/tw_casbias.py` | 45.86 by 42.83 | 1964.2 |
+| tw_biasgen (mirror, Rb, icas copy, reference switch, gate clamps, decoupling) | `layout/tw_biasgen.py` | 55.43 by 44.80 | 2483.3 |
+| tw_casbias (Rc, Rf, header, vcas pull-down, decoupling) | `layout/tw_casbias.py` | 56.55 by 42.83 | 2422.0 |
 | tw_mode (decode and switch-gate driver) | `layout/tw_mode.py` | 10.21 by 7.87 | 80.4 |
-| all drawn blocks | | | 10019.0 |
+| tw_balun (lattice capacitors, DC blocks) | `layout/tw_balun.py` | 125.86 by 159.16 | 20032.0 |
+| all drawn blocks | | | 30786.0 |
 
 In the core, each half of the input pair is placed p n p (left) or n p n
 (right) with shorted dummies at both ends, so M1's and M2's centroids meet
@@ -288,13 +304,17 @@ on Metal3, and vcas leaves on Metal5 at the top edge beside its decoupling.
 In the tank, Rq and Rlg of the two outputs sit side by side across the axis
 with a dummy outside each, over the bank switch in its own NWell ring on the
 axis. In the bias generator, Mb sits beside the M3 replica and the gate
-feeds are placed dummy, Rb_p, Rb_n, dummy.
+feeds are placed dummy, Rb_p, Rb_n, dummy, with the power-down gate clamps
+mirrored above them. In the balun, the two 5 pF plates of each DC block stand
+in a column, and the lattice capacitors Cb1 and Cb2 sit above them alike,
+each with the same TopMetal1 strap to its amplifier-side pin.
 
 ![tw_core](doc/tw_core.png)
 ![tw_tank](doc/tw_tank.png)
 ![tw_biasgen](doc/tw_biasgen.png)
 ![tw_casbias](doc/tw_casbias.png)
 ![tw_mode](doc/tw_mode.png)
+![tw_balun](doc/tw_balun.png)
 
 Each drawn block has its own configuration in `signoff/`, which judges DRC,
 LVS and the C-only extraction, one row on the block alone at the four
@@ -311,9 +331,10 @@ LVS catches both).
 | core.toml | core_zin (per-side input resistance at 2.45 GHz, outputs at AC ground) | 28 to 50 ohm | 34.7 to 45.8 | extracted core |
 | tank.toml | tank_step (output resistance, high gain over low gain) | 8.5 to 11.5 dB | 10.16 to 10.55 | extracted tank |
 | biasgen.toml | biasgen_icas (icas copy into vcas's drop) | 20 to 40 uA | 24.7 to 31.0 | extracted bias generator |
-| casbias.toml | casbias_drop (vdd less vcas) | 15 to 60 mV | 25.4 to 30.3 | extracted cascode bias |
+| casbias.toml | casbias_drop (vdd less vcas) | 15 to 60 mV | 30.3 to 34.8 | extracted cascode bias |
 | mode.toml | swb_edge (switch-gate edge into the bank switch) | <= 100 ps | 36 to 82.4 (ss_hot) | extracted mode block |
-| every one | lu_tie_max (farthest N+ active from a substrate tie) | <= 20 um | 1.85 (core), 5.55 (biasgen), 2.4 (mode), none in tank and casbias | layout, `layout/rules.py` |
+| balun.toml | arm_mismatch (Cb1 against Cb2 with their plate parasitics) | <= 1 % | 0.36 to 0.44 | extracted balun |
+| every one | lu_tie_max (farthest N+ active from a substrate tie) | <= 20 um | 1.85 (core), 5.55 (biasgen), 12.3 (casbias), 2.4 (mode), none in tank and balun | layout, `layout/rules.py` |
 | every one | wide_space (places closer than the wide-line spacing) | 0 | 0 | layout, `layout/rules.py` |
 
 The kit's KLayout DRC deck, which the sign-off runs, misses cases of the
@@ -325,7 +346,8 @@ pending list.
 The sign-off extracts capacitance only. The RC record (`make rc`, outside CI;
 Thorn-wren RC record, section 2) extracts every drawn block with resistance
 as well and runs the noise and ac testbenches at tt and ss_hot on both
-extractions. On this release, the high-gain noise figure with RC is 2.515 dB
+extractions. On the release before this one (before the coupled Ls pair and
+the power-down clamps; not rerun since), the high-gain noise figure with RC was 2.515 dB
 against 2.369 dB with C only at tt (+0.146 dB) and 3.271 against 3.116 dB at
 ss_hot (+0.155 dB); the project's target of 0.15 dB is met at tt and missed
 by 0.005 dB at ss_hot, which stays on the pending list. The gain imbalance of
@@ -351,7 +373,7 @@ The model bench (`model/bench.py`, the command bench model of
 through the sign-off's corner header and extracted netlist, never from the
 whole amplifier's response: the input stage with its outputs held at AC
 ground (admittances, noise from four sources, a supply sweep, a second
-reference, a staircase to +2 dBm and a wake-up), the tank with Ld and the
+reference, a staircase to +6 dBm and a wake-up), the tank with Ld and the
 mixer load in each range, and the cascodes with the tank driven by a current
 at dp. It then runs the model and the transistor amplifier side by side,
 and the wake testbench on the model. The command bench model_p1db runs the
@@ -359,8 +381,10 @@ same fits and then the p1db testbench's staircase on the model and on the
 transistors; no planted fault reruns it. In the sign-off run of section 3
 (extracted blocks, four corners), the model agrees with the transistors within 0.004 dB on high-gain
 gain at 2.45 GHz, within 0.005 dB on noise figure from 50, 100 and 200 ohm
-(row model_nf_source), within 0.67 dB on low-gain P1dB (row model_p1db,
-ff_cold at worst) and within 0.37 dB on gain from 1 to 10 GHz. Its wake-up
+(row model_nf_source) and within 0.37 dB on gain from 1 to 10 GHz. On
+low-gain compression it is too soft since the coupled Ls pair (row
+model_p1db, pending): the model reaches no 1 dB point by +6 dBm, where the
+transistors reach it near +1 dBm (Design failures, section 38). Its wake-up
 reads 105 ns at tt against 106 ns on the transistors, and its high-gain
 IIP3 3.75 dBm at tt against 3.6 dBm from the two-tone run of the
 transistors (`make twotone`, outside CI). The equations, the parameters at
