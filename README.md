@@ -397,9 +397,11 @@ settled.
 ## 9. Use
 
 `make sim` runs every testbench at tt, side by side on all cores, and
-prints the results table; on this 8-core machine it took 6 min 57 s, where
-the wake testbench alone takes about 5 minutes (the 3-minute target is
-missed and stays in the pending list).
+prints the results table; on this 8-core machine it took 6 min 57 s on the
+release before this one, where the wake testbench alone takes about
+5 minutes, and this release adds the single-ended testbenches, whose
+staircase takes about 5 minutes more (the 3-minute target is missed and
+stays in the pending list).
 `make test` is the test command: it runs pytest on the measurement code, the
 model bench's fits and the rule script, builds the layout and the model, then
 runs `signoff run` on each configuration in `signoff/`. `make crossings` runs
@@ -436,22 +438,22 @@ The project needs `signoff`, the sign-off tool installed on this machine kind,
 besides ngspice, OpenVAF, KLayout and the IHP SG13G2 PDK under `$PDK_ROOT`.
 The last line of a `signoff run` gives the verdict, and only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is on the pending
-list (`signoff/pending`), which CI prints. On this release every
-configuration in `signoff/` ends SIGNOFF PASS: `signoff/lna.toml` (every row
-at four corners on the extracted blocks, the model, three planted circuit
-faults caught), and `core.toml`, `tank.toml`, `biasgen.toml`, `casbias.toml`
-and `mode.toml` (DRC, LVS and extraction of each drawn block, its rows, and
-in the core and the tank one planted layout fault caught). The pending list
-holds the gain imbalance goal, the RC record's noise target at ss_hot, the
-time of `make sim` and a gap in the kit's DRC deck, none of which fails a row
-of the sign-off.
+list (`signoff/pending`), which CI prints. On this release
+`signoff/lna.toml` ends SIGNOFF OPEN: every row at four corners on the
+extracted blocks is met but model_p1db, which is on the pending list, and
+the four planted circuit faults are caught. `core.toml`, `tank.toml`,
+`biasgen.toml`, `casbias.toml`, `mode.toml` and `balun.toml` end SIGNOFF PASS
+(DRC, LVS and extraction of each drawn block, its rows, and in the core and
+the tank one planted layout fault caught). The pending list holds the model's
+low-gain compression row, the gain imbalance goal, the RC record's noise
+target at ss_hot, the time of `make sim` and a gap in the kit's DRC deck.
 
 ## 10. Files
 
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block, sizes explained beside the devices |
-| benches/ | ngspice testbenches (tran, ac, sp, noise, p1db, power, startup, cm, off, wake, core, twotone), the mixer load, and the model bench's block and model decks in benches/model/ |
+| benches/ | ngspice testbenches (tran, ac, sp, noise, p1db, power, startup, cm, off, off_blocker, wake, core, twotone; ac_se, sp_se, noise_se, power_se, cm_se and p1db_se on the single-ended input; the blocks' own), the mixer load, the kit's pad cell as the testbenches load rfin, and the model bench's block and model decks in benches/model/ |
 | measure/ | Python measurement code run after each testbench |
 | layout/ | one layout script a drawn block, their shared drawing helpers, and the latch-up and wide-metal measurement |
 | model/ | the Verilog-A model and its bench |
