@@ -34,6 +34,10 @@ Xdut  dp dn outp outn hg en iref vdd 0 tw_output
 Xload outp outn 0 mixer_load c={cload}
 
 .options method=gear reltol=1e-4 klu
+* The ideal drive forces the bias into dp and dn, and at ss_hot the operating
+* point then failed every stepping from the default start once the power-down
+* devices were added; a start near the cascodes' sources finds it.
+.nodeset v(dp)=0.6 v(dn)=0.6
 .control
 save v(drive) v(outp) v(outn) v(dp) v(dn)
 tran 6p 313.5n 0 6p
