@@ -14,9 +14,11 @@ while sizing the cascodes.
 The figures come from one ``signoff run signoff/lna.toml`` with the drawn
 core extracted and the other blocks on the schematic, unless a row says
 otherwise. The rows R5-1 to R5-5 and P10-2 name their own runs, made with
-every block but the inductors drawn and extracted, and P11-1 to R6-2 come
-from ``signoff sim`` runs of their testbenches at each corner on the work
-tree of this release, with every block but the inductors extracted.
+every block but the inductors drawn and extracted. P11-1 to R6-2 come from
+``signoff run signoff/lna.toml`` in the work tree of this release, with
+every block but the inductors extracted, unless a row names a
+``signoff sim`` run, and their before-and-after figures from ``signoff sim``
+runs at tt.
 
 .. list-table::
    :header-rows: 1
@@ -419,8 +421,8 @@ tree of this release, with every block but the inductors extracted.
      - A 10 pF DC block (two cap_cmim plates) in series with each lattice
        inductor, absorbed by 0.42 nH more inductance; Lb2 is not merged
        with Ls-, and rfin touches capacitors only.
-     - power_se at every corner, ID1 and ID2 each: 1.5295 mA and 1.97 %
-       from 30 times iref at tt, 7.75 % at worst (ff_cold), exactly
+     - power_se at every corner, ID1 and ID2 each: 1.5285 mA and 1.90 %
+       from 30 times iref at tt, 7.69 % at worst (ff_cold), exactly
        tw_lna's own figures.
    * - P11-2
      - The balun's and the pad's loss counts at the die's temperature, so
@@ -430,7 +432,7 @@ tree of this release, with every block but the inductors extracted.
        arms of 76 ohm and capacitor arms of 90 ohm move the amplifier's
        source toward its noise optimum above 100 ohm (Design failures,
        section 34). Equal 71 ohm arms read 4.09 dB at ss_hot.
-     - noise_se at every corner: 3.10 dB at tt, 3.89 dB at ss_hot.
+     - noise_se at every corner: 3.12 dB at tt, 3.91 dB at ss_hot.
    * - P11-3
      - With separate Ls+ and Ls- the inputs' common-mode impedance is high,
        so a lattice of Q = 10 inductors leaves the inputs 2.5 dB and 20
@@ -445,7 +447,7 @@ tree of this release, with every block but the inductors extracted.
      - ac, noise and power at tt before and after: gain_hg_db 23.649,
        nf_hg_db 2.3691, p_hg_mw 3.7646, all unchanged; common-mode input
        impedance at 2.45 GHz 168.6 + j161.7 ohm a side before, 25.4 + j40.4
-       ohm after (cm). ac_se: output balance 0.27 dB and 6.2 degrees at
+       ohm after (cm). ac_se: output balance 0.28 dB and 6.5 degrees at
        worst (low gain, ss_cold and ff_cold); cm_decay and se_cm_decay under
        5e-4 at every corner.
    * - P11-4
@@ -453,7 +455,7 @@ tree of this release, with every block but the inductors extracted.
        impedance inverter.
      - low
      - The budget takes abs(Zd)/X; the noise match lowers the step further.
-     - ac_se: se_gain_hg 23.09 dB at tt, 22.76 dB at worst (ss_hot).
+     - ac_se: se_gain_hg 23.08 dB at tt, 22.75 dB at worst (ss_hot).
    * - P11-5
      - measure/noise.py defaulted to 100 ohm and measure/p1db.py fixed it,
        so a 50 ohm testbench would read a 3.9 dB noise figure as 2.4 dB and

@@ -10,7 +10,8 @@ loaded by the next stage's mixer, and a static pin switches an rppd bank across
 the tank to select a high-gain range or a low-gain range 10 dB lower. The
 supply is 1.08 to 1.32 V over -20 to 85 C, and nothing is trimmed. An
 enable pin turns the whole IP off, and the reference current may be left
-running while it is off.
+running while it is off. A second top level takes a single-ended 50 ohm
+antenna line through an on-chip lattice balun.
 
 ## 1. Block diagram
 
@@ -62,10 +63,11 @@ load anywhere from 120 to 180 fF a side (rows flat_hg_load and step_load).
 
 Every row of the specification's limits and the project's own rows are listed
 below with the tt figure and the worst figure over the corners tt, ss_hot,
-ff_cold and ss_cold. The figures come from `signoff run signoff/lna.toml -j 7`
-in the work tree of this release, which ended SIGNOFF PASS; the clean-clone
-runs of `.ci/run` in section 9 gave the same figures. In that run every drawn block
-(`tw_core`, `tw_tank`, `tw_biasgen`, `tw_casbias` and `tw_mode`) is simulated
+ff_cold and ss_cold. The figures come from the `signoff run signoff/lna.toml`
+of a clean-clone run of `.ci/run` on this release (section 9), which ended
+SIGNOFF OPEN with the model's compression row pending; a run in the work tree
+gave the same figures for every other block. In that run every drawn block
+(`tw_core`, `tw_tank`, `tw_biasgen`, `tw_casbias`, `tw_mode` and `tw_balun`) is simulated
 as extracted from its layout with capacitance, and the four inductors on the
 schematic; the top level's routes between blocks keep their estimated wire
 loads, since the top level is not drawn. The model rows come from the
@@ -185,15 +187,16 @@ the same deck. The figures of the run of section 3 are listed below.
 
 | Figure | tt | ss_hot | ff_cold | ss_cold |
 |---|---|---|---|---|
-| off current at the corner's temperature (uA) | 0.018 | | | |
-| off current at -20 C (uA) | 0.0021 | 0.00026 | 0.014 | 0.00026 |
-| off current at 85 C (uA) | 0.25 | 0.039 | 1.09 | 0.039 |
-| wake-up to within 0.5 dB (ns) | 106 | 120 | 93 | 126 |
-| off current with a -5 dBm tone (uA), row off_blocker | OB1 |
-| output less input with a 0 dBm tone (dB), row off_isolation | OB2 |
+| off current at the corner's temperature (uA) | 0.0078 | | | |
+| off current at -20 C (uA) | 0.0025 | 0.00035 | 0.017 | 0.00035 |
+| off current at 85 C (uA) | 0.071 | 0.0082 | 0.38 | 0.0082 |
+| wake-up to within 0.5 dB (ns) | 106 | 121 | 92 | 126 |
+| off current with a -5 dBm tone (uA), row off_blocker | 0.25 | 0.34 | 0.27 | 0.0027 |
+| output less input with a 0 dBm tone (dB), row off_isolation | -42.5 | -40.3 | -39.8 | -45.5 |
 
 Most of the off current at ff_cold and 85 C is the input pair's subthreshold
-leakage from Ld, against a limit of 10 uA. The locked
+leakage from Ld, against a limit of 10 uA; the clamps and the blocked
+cascodes cut it from 1.09 to 0.38 uA. The locked
 start-up row runs with en tied high through 1 kohm during the supply ramp.
 The wake-up meets the project's 200 ns goal at every corner. The Verilog-A
 model has the en pin and draws the supply current, and wakes within 4 ns of
@@ -246,11 +249,32 @@ The single-ended rows are listed below with their testbench, the tt figure and
 the worst over the four corners, from the run of section 3, with tw_balun
 extracted from its layout.
 
-SETABLE
+| Row | Limit | Testbench | tt | Worst (corner) | Met |
+|---|---|---|---|---|---|
+| se_gain_hg | at least 13 dB | ac_se | 23.08 | 22.75 (ss_hot) | yes |
+| se_flat_hg | at most 1 dB | ac_se | 0.1942 | 0.238 (ss_hot) | yes |
+| se_step | 8.5 to 11.5 dB | ac_se | 10.48 | 10.48 (tt) | yes |
+| se_s11_hg | at most -9 dB | sp_se | -13.07 | -10.64 (ff_cold) | yes |
+| se_s11_lg | at most -9 dB | sp_se | -12.8 | -10.44 (ff_cold) | yes |
+| se_nf_hg | at most 4 dB | noise_se | 3.117 | 3.909 (ss_hot) | yes |
+| se_balance_amp_hg | at most 1 dB | ac_se | 0.08681 | 0.1108 (ss_cold) | yes |
+| se_balance_amp_lg | at most 1 dB | ac_se | 0.1062 | 0.2761 (ss_cold) | yes |
+| se_balance_phase_hg | at most 10 deg | ac_se | 1.156 | 2.034 (ff_cold) | yes |
+| se_balance_phase_lg | at most 10 deg | ac_se | 4.066 | 6.511 (ff_cold) | yes |
+| se_mu_hg | at least 1 | sp_se | 1.144 | 1.138 (ss_cold) | yes |
+| se_mu_lg | at least 1 | sp_se | 1.326 | 1.288 (ss_cold) | yes |
+| se_id1 | -10 to 10 % | power_se | 1.9 | 7.692 (ff_cold) | yes |
+| se_id2 | -10 to 10 % | power_se | 1.9 | 7.692 (ff_cold) | yes |
+| se_cm_decay_hg | at most 0.1 | cm_se | 0.0003863 | 0.0003954 (ff_cold) | yes |
+| se_cm_decay_lg | at most 0.1 | cm_se | 0.0004178 | 0.0004308 (ff_cold) | yes |
+| se_ip1db_lg | at least -15 dBm | p1db_se | 1.607 | 1.607 (tt) | yes |
 
-The pad and the lattice lose about 1 dB (0.91 to 1.02 dB over the corners),
-and the outputs stay within 0.3 dB and 7 degrees of balance in both ranges
-(datasheet, section 12).
+The pad and the lattice lose 0.91 to 1.02 dB over the corners, and the
+outputs stay within 0.28 dB and 6.5 degrees of balance in both ranges
+(datasheet, section 12). The staircase of p1db_se loads rfin with the pad
+cell's clamps and protection resistor and, in place of its diodes, their
+admittance at 2.45 GHz, because ngspice cannot run the kit's antenna-diode
+model through it (Design failures, section 36).
 
 ## 6. Margins of use
 
