@@ -463,8 +463,9 @@ runs at tt.
      - low
      - Both take the source resistance as an option (--rs), and the
        single-ended benches pass 50 ohm.
-     - pytest: known-answer records at 50 ohm that read 2.38 dB and 3.01 dB
-       lower when read at 100 ohm, each asserted.
+     - pytest: a noise record that reads 3.9 dB at 50 ohm and 2.38 dB at
+       100 ohm, and a staircase whose P1dB reads 3.01 dB lower at 100 ohm,
+       each asserted.
    * - P11-6
      - A 33-step single-ended staircase would cost CI 5 to 7 minutes.
      - low
