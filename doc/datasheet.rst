@@ -219,18 +219,20 @@ over the samples is given in the table below.
 =======================================  =====  =====  =====  ========
 Figure                                   Mean   Sigma  Least  Greatest
 =======================================  =====  =====  =====  ========
-HG gain at 2.45 GHz (dB)                 23.68  0.049  23.55  23.75
-LG gain at 2.45 GHz (dB)                 13.37  0.065  13.26  13.48
-Gain step (dB)                           10.32  0.038  10.26  10.40
-Gain imbalance, p half less n half (dB)  -0.07  0.25   -0.50  0.44
-Input resistance a side (ohm)            40.2   0.53   39.2   41.1
-ID1 with 45 uA reference (mA)            1.398  0.014  1.367  1.421
+HG gain at 2.45 GHz (dB)                 23.66  0.063  23.53  23.79
+LG gain at 2.45 GHz (dB)                 13.35  0.065  13.24  13.45
+Gain step (dB)                           10.32  0.037  10.26  10.40
+Gain imbalance, p half less n half (dB)  -0.02  0.107  -0.23  0.18
+Input resistance a side (ohm)            40.05  0.21   39.73  40.49
+ID1 with 45 uA reference (mA)            1.404  0.015  1.374  1.427
 =======================================  =====  =====  =====  ========
 
-The gain imbalance misses the project's stretch goal of 0.5 dB: its 3 sigma
-bounds are -0.82 and 0.67 dB. It is set by M1 and M2; three attempts on the
-input pair and a fourth on their placement are recorded in Design failures,
-sections 5, 6 and 24. ID1 at the low reference keeps 1.355 mA at its mean
+The gain imbalance meets the project's stretch goal of 0.5 dB: its 3 sigma
+bounds are -0.34 and 0.30 dB. It is set by M1 and M2, and four attempts on
+the input pair and its placement left it at -0.82 and 0.67 dB (Design
+failures, sections 5, 6 and 24). The coupled Ls pair, made for the
+single-ended input, ties the two sources' common mode, which cut the sigma
+from 0.25 to 0.107 dB. ID1 at the low reference keeps 1.360 mA at its mean
 less 3 sigma (row id1_mismatch),
 because the mirror's diode is nine fingers (Design failures, section 20).
 
@@ -749,6 +751,6 @@ gate taps on the other half's bus (``tests/faults/core_gate_swap.patch``) by
 LVS, and the tank's bank switch drawn without the ntap ring that ties its NWell to vdd
 (``tests/faults/tank_well_tie.patch``) by LVS. Items that stay open are
 listed in ``signoff/pending``: the model's low-gain compression row
-(model_p1db, Design failures, section 38), the gain imbalance goal, the RC
+(model_p1db, Design failures, section 38), the RC
 record's noise target at ss_hot, the time of ``make sim``, and a gap in the
 kit's DRC deck, which ``layout/rules.py`` covers.

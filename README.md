@@ -77,41 +77,44 @@ lists each. The datasheet, `doc/datasheet.rst`, holds every corner's figure.
 
 | Row | Limit | tt | Worst (corner) | Met | Source |
 |---|---|---|---|---|---|
-| function_tt | >= 13 dB | 23.57 | 23.57 (tt) | yes | extracted blocks |
-| function | >= 13 dB | 23.57 | 21.65 (ss_hot) | yes | extracted blocks |
-| gain_hg | >= 13 dB | 23.65 | 21.72 (ss_hot) | yes | extracted blocks |
-| flat_hg | <= 1.0 dB | 0.113 | 0.124 (ss_hot) | yes | extracted blocks |
-| s11_hg | <= -9 dB | -17.02 | -14.62 (ff_cold) | yes | extracted blocks |
-| s11_lg | <= -9 dB | -17.14 | -14.54 (ff_cold) | yes | extracted blocks |
-| nf_hg | <= 4.0 dB | 2.37 | 3.12 (ss_hot) | yes | extracted blocks |
+| function_tt | >= 13 dB | 23.53 | 23.53 (tt) | yes | extracted blocks |
+| function | >= 13 dB | 23.53 | 21.60 (ss_hot) | yes | extracted blocks |
+| gain_hg | >= 13 dB | 23.61 | 21.68 (ss_hot) | yes | extracted blocks |
+| flat_hg | <= 1.0 dB | 0.112 | 0.124 (ss_hot) | yes | extracted blocks |
+| s11_hg | <= -9 dB | -16.91 | -14.61 (ff_cold) | yes | extracted blocks |
+| s11_lg | <= -9 dB | -17.05 | -14.55 (ff_cold) | yes | extracted blocks |
+| nf_hg | <= 4.0 dB | 2.39 | 3.14 (ss_hot) | yes | extracted blocks |
 | step | 8.5 to 11.5 dB | 10.34 | 10.02 to 10.34 | yes | extracted blocks |
-| ip1db_lg | >= -15 dBm | -4.10 | -5.66 (ss_cold) | yes | extracted blocks |
+| ip1db_lg | >= -15 dBm | +0.92 | -1.12 (ss_cold) | yes | extracted blocks |
 | power_hg | <= 8 mW | 3.76 | 3.76 (tt) | yes | extracted blocks |
-| k_hg | >= 1 | 50.3 | 49.3 (ss_hot) | yes | extracted blocks |
-| k_lg | >= 1 | 111 | 108 (ss_cold) | yes | extracted blocks |
+| k_hg | >= 1 | 50.6 | 49.4 (ss_hot) | yes | extracted blocks |
+| k_lg | >= 1 | 112 | 108 (ss_cold) | yes | extracted blocks |
 | startup | >= 1.3 mA | 1.53 | 1.46 (ss_hot) | yes | extracted blocks |
 | model_gain | <= 0.5 dB | 0.0024 | 0.0038 (ff_cold) | yes | model against extracted blocks |
-| nf_hg_stretch (stretch) | <= 3.3 dB | 2.37 | 2.37 (tt) | yes | extracted blocks |
+| nf_hg_stretch (stretch) | <= 3.3 dB | 2.39 | 2.39 (tt) | yes | extracted blocks |
 | iip3_hg (stretch) | >= -10 dBm | 3.75 | 2.72 (ss_cold) | yes | model |
-| imbalance_hg (stretch) | -0.5 to 0.5 dB | -0.82 to 0.67 (3 sigma, 20 samples) |  | no | extracted blocks |
-| flat_hg_load | <= 1.0 dB at 120 and 180 fF, Ld 0.95, 1 and 1.05 times | 0.22 to 0.83 | 0.88 (ss_cold, 180 fF, Ld +5 %) | yes | extracted blocks |
+| imbalance_hg (stretch) | -0.5 to 0.5 dB | -0.34 to 0.30 (3 sigma, 20 samples) |  | yes | extracted blocks |
+| flat_hg_load | <= 1.0 dB at 120 and 180 fF, Ld 0.95, 1 and 1.05 times | 0.23 to 0.83 | 0.88 (ss_cold, 180 fF, Ld +5 %) | yes | extracted blocks |
 | step_load | 8.5 to 11.5 dB at 120 and 180 fF, Ld 0.95, 1 and 1.05 times | 9.27 to 10.52 | 8.88 (ss_cold, 180 fF, Ld +5 %) | yes | extracted blocks |
 | mu_hg | >= 1 | 1.142 | 1.136 (ss_cold) | yes | extracted blocks |
 | mu_lg | >= 1 | 1.323 | 1.286 (ss_cold) | yes | extracted blocks |
 | bias_id1 | >= 1.3 mA | 1.53 | 1.46 (ss_hot) | yes | extracted blocks |
-| bias_err | -10 to 10 % | 1.97 | 7.75 (ff_cold) | yes | extracted blocks |
+| bias_err | -10 to 10 % | 1.90 | 7.69 (ff_cold) | yes | extracted blocks |
+| iref_headroom | >= 0.25 V | 0.474 | 0.289 (ss_cold) | yes | extracted blocks |
 | id1_ref | >= 1.3 mA at 45 and 55 uA | 1.39, 1.66 | 1.33 (ss_hot, 45 uA) | yes | extracted blocks |
-| nf_ref | <= 4.0 dB at 45 and 55 uA | 2.47, 2.28 | 3.23 (ss_hot, 45 uA) | yes | extracted blocks |
-| s11_hg_ref | <= -9 dB at 45 and 55 uA | -17.97, -16.14 | -13.80 (ff_cold, 55 uA) | yes | extracted blocks |
-| s11_lg_ref | <= -9 dB at 45 and 55 uA | -18.23, -16.15 | -13.68 (ff_cold, 55 uA) | yes | extracted blocks |
-| id1_mismatch | >= 1.3 mA, mean less 3 sigma of 20 samples at tt, 45 uA | 1.355 | 1.355 (tt) | yes | extracted blocks |
-| off_tt | <= 1 uA | 0.019 | 0.019 (tt) | yes | extracted blocks |
-| off | <= 10 uA at -20 and 85 C | 0.0021, 0.25 | 1.09 (ff_cold, 85 C) | yes | extracted blocks |
+| nf_ref | <= 4.0 dB at 45 and 55 uA | 2.49, 2.30 | 3.25 (ss_hot, 45 uA) | yes | extracted blocks |
+| s11_hg_ref | <= -9 dB at 45 and 55 uA | -17.79, -16.07 | -13.81 (ff_cold, 55 uA) | yes | extracted blocks |
+| s11_lg_ref | <= -9 dB at 45 and 55 uA | -18.08, -16.11 | -13.70 (ff_cold, 55 uA) | yes | extracted blocks |
+| id1_mismatch | >= 1.3 mA, mean less 3 sigma of 20 samples at tt, 45 uA | 1.360 | 1.360 (tt) | yes | extracted blocks |
+| off_tt | <= 1 uA | 0.0078 | 0.0078 (tt) | yes | extracted blocks |
+| off | <= 10 uA at -20 and 85 C | 0.0025, 0.071 | 0.38 (ff_cold, 85 C) | yes | extracted blocks |
 | wake | <= 1000 ns | 106 | 126 (ss_cold) | yes | extracted blocks |
-| cm_decay_hg | <= 0.1 | 1.0e-4 | 1.3e-4 (ff_cold) | yes | extracted blocks |
-| cm_decay_lg | <= 0.1 | 1.3e-4 | 1.5e-4 (ff_cold) | yes | extracted blocks |
-| cm_zin_hg | >= 0 ohm | 20.8 | 20.7 (ff_cold) | yes | extracted blocks |
-| cm_zin_lg | >= 0 ohm | 20.8 | 20.7 (ff_cold) | yes | extracted blocks |
+| off_blocker | <= 10 uA with a -5 dBm tone | 0.25 | 0.34 (ss_hot) | yes | extracted blocks |
+| off_isolation | <= -30 dB with a 0 dBm tone | -42.5 | -39.8 (ff_cold) | yes | extracted blocks |
+| cm_decay_hg | <= 0.1 | 2.3e-4 | 2.4e-4 (ff_cold) | yes | extracted blocks |
+| cm_decay_lg | <= 0.1 | 2.4e-4 | 2.6e-4 (ff_cold) | yes | extracted blocks |
+| cm_zin_hg | >= 0 ohm | 22.2 | 22.2 (ss_hot) | yes | extracted blocks |
+| cm_zin_lg | >= 0 ohm | 22.2 | 20.8 (ss_cold) | yes | extracted blocks |
 | model_gain_hg | >= 13 dB | 23.65 | 21.72 (ss_hot) | yes | model |
 | model_peak_hg | 2.40 to 2.50 GHz | 2.435 | 2.428 (ss_hot) | yes | model |
 | model_nf_source | <= 0.3 dB, 50 and 200 ohm | 0.0042 | 0.0042 (tt) | yes | model against extracted blocks |
@@ -121,18 +124,19 @@ Rollett K and the Edwards-Sinsky mu are the least from 0.1 to 10 GHz for the
 differential mode. mu stays near 1.1 in high gain because the 100 ohm output
 port sees the reactive tank, whose reflection is near 0.9. The common mode is
 shown stable by a kick through 20 fF into both inputs, whose ringing 4 to 5 ns
-later is about 1e-4 of its first nanosecond, and by the common-mode input
+later is about 2e-4 of its first nanosecond, and by the common-mode input
 impedance, whose real part stays above 20 ohm from 0.1 to 10 GHz.
 
 In the same run, the 20 mismatch samples of the ac testbench at tt give a step
-of 10.26 to 10.40 dB (sigma 0.038 dB), because both ranges come from one
+of 10.26 to 10.40 dB (sigma 0.037 dB), because both ranges come from one
 amplifier. The gain imbalance between the halves, a stretch goal of the
-project, misses its 0.5 dB bound: the samples give a sigma of 0.25 dB and
-3 sigma bounds of -0.82 and 0.67 dB. Four attempts are recorded in Design
-failures, sections 6 and 24: the one kept on the input pair doubled the
-channel length, and the common-centroid placement of the drawn pair did not
-narrow the spread. The budget figures of the same run at tt are a per-side
-input resistance of 40.1 ohm, A of 0.79, RL of 620 ohm in high gain and
+project, meets its 0.5 dB bound: the samples give a sigma of 0.107 dB and
+3 sigma bounds of -0.34 and 0.30 dB. Four attempts on the input pair and its
+placement had left it at -0.82 and 0.67 dB (Design failures, sections 6 and
+24); the coupled Ls pair, made for the single-ended input, ties the two
+sources' common mode and cut the sigma from 0.25 dB.
+The budget figures of the same run at tt are a per-side
+input resistance of 40.2 ohm, A of 0.78, RL of 619 ohm in high gain and
 186 ohm in low gain, a tank peak at 2.435 GHz, ID1 of 1.53 mA, and a peak
 signal current of 0.57 ID1 at -15 dBm in low gain.
 
@@ -469,7 +473,7 @@ the four planted circuit faults are caught. `core.toml`, `tank.toml`,
 `biasgen.toml`, `casbias.toml`, `mode.toml` and `balun.toml` end SIGNOFF PASS
 (DRC, LVS and extraction of each drawn block, its rows, and in the core and
 the tank one planted layout fault caught). The pending list holds the model's
-low-gain compression row, the gain imbalance goal, the RC record's noise
+low-gain compression row, the RC record's noise
 target at ss_hot, the time of `make sim` and a gap in the kit's DRC deck.
 
 ## 10. Files
