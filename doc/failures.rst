@@ -551,7 +551,7 @@ figure was 3.20 dB at tt and 4.09 dB at ss_hot against the limit of 4.0 dB
 the pad add their loss at the die's temperature, and the amplifier's own
 noise figure at ss_hot is 3.12 dB from 100 ohm. The amplifier's noise
 optimum lies above 100 ohm differential (2.89 dB from 200 ohm at ss_hot on
-the transistors, in the datasheet's model section), so the lattice was
+the transistors before the power-down clamps), so the lattice was
 detuned toward it rather than toward power. Swept at ss_hot and ff_cold with the inductor arm and the
 capacitor arm apart, the noise figure follows the capacitor arm and S11 at
 ff_cold follows both. Inductor arms of 76 ohm and capacitor arms of 90 ohm

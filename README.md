@@ -92,7 +92,7 @@ lists each. The datasheet, `doc/datasheet.rst`, holds every corner's figure.
 | startup | >= 1.3 mA | 1.53 | 1.46 (ss_hot) | yes | extracted blocks |
 | model_gain | <= 0.5 dB | 0.0024 | 0.0038 (ff_cold) | yes | model against extracted blocks |
 | nf_hg_stretch (stretch) | <= 3.3 dB | 2.39 | 2.39 (tt) | yes | extracted blocks |
-| iip3_hg (stretch) | >= -10 dBm | 3.75 | 2.72 (ss_cold) | yes | model |
+| iip3_hg (stretch) | >= -10 dBm | 7.14 | 6.31 (ff_cold) | yes | model |
 | imbalance_hg (stretch) | -0.5 to 0.5 dB | -0.34 to 0.30 (3 sigma, 20 samples) |  | yes | extracted blocks |
 | flat_hg_load | <= 1.0 dB at 120 and 180 fF, Ld 0.95, 1 and 1.05 times | 0.23 to 0.83 | 0.88 (ss_cold, 180 fF, Ld +5 %) | yes | extracted blocks |
 | step_load | 8.5 to 11.5 dB at 120 and 180 fF, Ld 0.95, 1 and 1.05 times | 9.27 to 10.52 | 8.88 (ss_cold, 180 fF, Ld +5 %) | yes | extracted blocks |
@@ -115,10 +115,10 @@ lists each. The datasheet, `doc/datasheet.rst`, holds every corner's figure.
 | cm_decay_lg | <= 0.1 | 2.4e-4 | 2.6e-4 (ff_cold) | yes | extracted blocks |
 | cm_zin_hg | >= 0 ohm | 22.2 | 22.2 (ss_hot) | yes | extracted blocks |
 | cm_zin_lg | >= 0 ohm | 22.2 | 20.8 (ss_cold) | yes | extracted blocks |
-| model_gain_hg | >= 13 dB | 23.65 | 21.72 (ss_hot) | yes | model |
+| model_gain_hg | >= 13 dB | 23.61 | 21.68 (ss_hot) | yes | model |
 | model_peak_hg | 2.40 to 2.50 GHz | 2.435 | 2.428 (ss_hot) | yes | model |
 | model_nf_source | <= 0.3 dB, 50 and 200 ohm | 0.0042 | 0.0042 (tt) | yes | model against extracted blocks |
-| model_p1db | <= 1.0 dB | 0.44 | 0.67 (ff_cold) | yes | model against extracted blocks |
+| model_p1db | <= 1.0 dB | none (no model 1 dB point) | 2.11 (ss_cold); none at ff_cold | no, pending | model against extracted blocks |
 
 Rollett K and the Edwards-Sinsky mu are the least from 0.1 to 10 GHz for the
 differential mode. mu stays near 1.1 in high gain because the 100 ohm output
