@@ -572,9 +572,11 @@ Wake-up                       ns    105.31 / 106.12  120.00 / 120.82  91.02 / 92
 
 The two-tone run of the transistors at tt (``make twotone``, the extracted
 blocks, ``signoff sim records/twotone.toml twotone --corner tt``, on this
-release) reads an IIP3 of 3.6 dBm where the products have a slope of 3,
-against 3.75 dBm on the model at tt (Figure 4). Figure 11 shows the wake-up
-of both at tt.
+release) reads an IIP3 of 5.1 dBm where the products have a slope of 3,
+against 7.1 dBm on the model at tt (Figure 4); the model's softer limiter,
+fitted to +6 dBm since the coupled Ls pair, reads 2 dB high here, as it
+compresses late in low gain (Design failures, section 38). Figure 11 shows
+the wake-up of both at tt.
 
 .. image:: wake.png
 
@@ -730,10 +732,10 @@ Source              this datasheet,           Design Considerations     Design o
                                               cross-coupled CG-LNA)     (gm-boosted)
 Process             SG13G2, 0.13 um           180 nm CMOS, 1.8 V        130 nm RF CMOS, 1.2 V
 Frequency           2.40 to 2.50 GHz          5.6 GHz                   2.4 GHz
-Gain                23.65 / 21.72 dB          10.4 dB (S21)             19.84 dB (S21)
-S11                 -17.02 / -14.62 dB        -16.4 dB                  -28.02 dB
-Noise figure        2.37 / 3.12 dB            1.69 dB                   1.49 dB
-IIP3                3.6 dBm (tt, two-tone)    2.96 dBm                  not given
+Gain                23.61 / 21.68 dB          10.4 dB (S21)             19.84 dB (S21)
+S11                 -16.91 / -14.61 dB        -16.4 dB                  -28.02 dB
+Noise figure        2.39 / 3.14 dB            1.69 dB                   1.49 dB
+IIP3                5.1 dBm (tt, two-tone)    2.96 dBm                  not given
 Supply              1.53 mA x 2, 3.76 mW      1.80 mA x 2               6.19 mW
 ==================  ========================  ========================  ========================
 

@@ -414,8 +414,9 @@ low-gain compression it is too soft since the coupled Ls pair (row
 model_p1db, pending): the model reaches no 1 dB point by +6 dBm, where the
 transistors reach it near +1 dBm (Design failures, section 38). Its wake-up
 reads 105 ns at tt against 106 ns on the transistors, and its high-gain
-IIP3 3.75 dBm at tt against 3.6 dBm from the two-tone run of the
-transistors (`make twotone`, outside CI). The equations, the parameters at
+IIP3 7.1 dBm at tt against 5.1 dBm from the two-tone run of the
+transistors on this release (`make twotone`, outside CI), 2 dB high for the
+same reason. The equations, the parameters at
 every corner and the comparison with the transistors are in the datasheet,
 section 11, which also says where the model is not valid: the common mode,
 the output match and reverse transmission, the off state's leakage and
