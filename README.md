@@ -444,18 +444,12 @@ two-tone run; like `make tables`, it needs matplotlib, which CI does not
 install.
 
 `.ci/run` on a clean clone of this release, with an empty HOME on this 8-core
-machine, took 37 minutes (2234 s) and ended green, every configuration
-SIGNOFF PASS. Of that, the spec check of `signoff/lna.toml` took 29 minutes
-(1726 s), over 24 minutes of which the wake bench's runs spread (by the
-times of their files), its faults
-check 6 minutes (364 s), and pytest 1 minute. The 30-minute aim is missed by
-7 minutes: the model bench now fits its noise, limiter and wake-up from
-runs of the blocks and runs the model beside the transistors at each
-corner. Earlier clean-clone runs of the release before it, with a shorter
-model bench, took 26 and 39 minutes; the cause of that spread was not
-examined, so expect some minutes either way. The figures of the run of
-`signoff/lna.toml` are the same as those of section 3. A 2-core machine
-was not measured.
+machine, took 33 minutes (2003 s) and ended green: `signoff/lna.toml` SIGNOFF
+OPEN with model_p1db pending, every other configuration SIGNOFF PASS. Of
+that, the spec check of `signoff/lna.toml` took 22 minutes (1295 s), its
+faults check 9 minutes (513 s), and pytest 2 minutes. The 30-minute aim is
+missed by 3 minutes. The commit it ran differs from this release only in
+documents. A 2-core machine was not measured.
 
 The specification asks for no logic, so the project holds no logic, no logic
 testbench and no OpenROAD flow.
