@@ -611,7 +611,15 @@ and settled, from 1 to 10 GHz, with the reference within about 20 % of
 The second top level, ``tw_lna_se`` in ``cells/tw_lna_se.sp``, takes one
 50 ohm single-ended pin, rfin, in place of inp and inn. A lumped LC lattice
 balun in front of tw_lna turns it into the differential drive, so a sensor
-node's antenna line needs no balun on the board. Every other port is tw_lna's.
+node's antenna line needs no balun on the board. Its ports are given in the
+table below.
+
+==================================  ==========  ===================================================
+Port                                Kind        Function
+==================================  ==========  ===================================================
+rfin                                RF input    50 ohm single-ended, from the pad, no DC path
+outp, outn, hg, en, iref, vdd, vss  as tw_lna   as tw_lna (section 2)
+==================================  ==========  ===================================================
 
 ::
 
@@ -751,21 +759,21 @@ configuration). Its last line is the verdict, and only SIGNOFF PASS is
 signed off, while SIGNOFF OPEN means that all that failed is on the pending
 list. The verdicts of the runs behind this datasheet are given below.
 
-=======================  ============  ===========================================================
-Configuration            Verdict       Held
-=======================  ============  ===========================================================
-``signoff/lna.toml``     SIGNOFF OPEN  every row of sections 4 and 12 at four corners met but
-                                       model_p1db, which is pending, and four planted circuit
-                                       faults caught
-``signoff/core.toml``    SIGNOFF PASS  DRC, LVS and C extraction of tw_core, its rows, and one
-                                       planted layout fault caught
-``signoff/tank.toml``    SIGNOFF PASS  DRC, LVS and C extraction of tw_tank, its rows, and one
-                                       planted layout fault caught
-``signoff/biasgen.toml`` SIGNOFF PASS  DRC, LVS and C extraction of tw_biasgen, its rows
-``signoff/casbias.toml`` SIGNOFF PASS  DRC, LVS and C extraction of tw_casbias, its rows
-``signoff/mode.toml``    SIGNOFF PASS  DRC, LVS and C extraction of tw_mode, its rows
-``signoff/balun.toml``   SIGNOFF PASS  DRC, LVS and C extraction of tw_balun, its rows
-=======================  ============  ===========================================================
+========================  ============  ===========================================================
+Configuration             Verdict       Held
+========================  ============  ===========================================================
+``signoff/lna.toml``      SIGNOFF OPEN  every row of sections 4 and 12 at four corners met but
+                                        model_p1db, which is pending, and four planted circuit
+                                        faults caught
+``signoff/core.toml``     SIGNOFF PASS  DRC, LVS and C extraction of tw_core, its rows, and one
+                                        planted layout fault caught
+``signoff/tank.toml``     SIGNOFF PASS  DRC, LVS and C extraction of tw_tank, its rows, and one
+                                        planted layout fault caught
+``signoff/biasgen.toml``  SIGNOFF PASS  DRC, LVS and C extraction of tw_biasgen, its rows
+``signoff/casbias.toml``  SIGNOFF PASS  DRC, LVS and C extraction of tw_casbias, its rows
+``signoff/mode.toml``     SIGNOFF PASS  DRC, LVS and C extraction of tw_mode, its rows
+``signoff/balun.toml``    SIGNOFF PASS  DRC, LVS and C extraction of tw_balun, its rows
+========================  ============  ===========================================================
 
 The planted faults are patches applied to a copy of the project. The mode
 decode's switch-gate driver fed from the hg pin
