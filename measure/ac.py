@@ -108,12 +108,18 @@ def figures(freq, high, low):
 # Command
 # =============================================================================
 
-def compute(folder, args):
-    plot = read_plot(folder / "ac.raw")
+def read_ac(path):
+    """The complex frequency plot of an ac testbench's raw file."""
+    plot = read_plot(path)
     if not plot.is_complex:
         raise MeasureError(f"{plot.path}: plot '{plot.name}' is not complex")
     if plot.scale_name.lower() != "frequency":
         raise MeasureError(f"{plot.path}: scale is {plot.scale_name}, not frequency")
+    return plot
+
+
+def compute(folder, args):
+    plot = read_ac(folder / "ac.raw")
 
     # h_gn and l_gp, l_gn are in the contract but no figure uses them
     high = {pin: plot.vector(f"h_{pin}") for pin in PINS + ("gp",)}

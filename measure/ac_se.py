@@ -7,8 +7,7 @@ import sys
 import numpy as np
 
 from measure import MeasureError, command
-from measure.ac import F0, at, check_sweep, db, flatness_db, peak_ghz, ratio
-from measure.rawfile import read_plot
+from measure.ac import F0, at, check_sweep, db, flatness_db, peak_ghz, ratio, read_ac
 
 SWEEP       = (1.0e9, 4.0e9)
 PINS        = ("rfin", "inp", "inn", "outp", "outn")
@@ -76,11 +75,7 @@ def figures(freq, high, low):
 # =============================================================================
 
 def compute(folder, args):
-    plot = read_plot(folder / "ac_se.raw")
-    if not plot.is_complex:
-        raise MeasureError(f"{plot.path}: plot '{plot.name}' is not complex")
-    if plot.scale_name.lower() != "frequency":
-        raise MeasureError(f"{plot.path}: scale is {plot.scale_name}, not frequency")
+    plot = read_ac(folder / "ac_se.raw")
 
     # h_irfin and l_irfin are in the contract but no figure uses them
     high = {pin: plot.vector(f"h_{pin}") for pin in PINS}

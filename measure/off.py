@@ -15,14 +15,12 @@ SETTLE_REL  = 0.10
 SETTLE_ABS  = 1e-9
 
 
-def figures(time, ivdd, iref, tail=TAIL):
-    time = check_time(time)
-    ivdd = np.asarray(ivdd, dtype=float)
-    iref = np.asarray(iref, dtype=float)
-    span = tail * (time[-1] - time[0])
-    last = (time[-1] - span, time[-1])
-    before = (time[-1] - 2 * span, time[-1] - span)
+def settled_current(time, ivdd, iref, last, before, slack, where):
+    """Supply plus reference current over the window last, and both parts.
 
+    The record must be flat from the window before to the window last, or the
+    figure would be read while a node still drifts.
+    """
     parts = {}
     for name, current in (("ivdd", ivdd), ("iref", iref)):
         mean = window_mean(time, current, *last)
@@ -32,15 +30,25 @@ def figures(time, ivdd, iref, tail=TAIL):
                 f"{name} mean {mean:.6g} A is negative; it must be the current delivered")
         parts[name] = mean
 
-    # The record must be flat over its last two windows, or the figure would be
-    # read while a node still drifts.
     total = parts["ivdd"] + parts["iref"]
     earlier = window_mean(time, ivdd + iref, *before)
-    if abs(total - earlier) > SETTLE_REL * abs(total) + SETTLE_ABS:
+    if abs(total - earlier) > SETTLE_REL * abs(total) + slack:
         raise MeasureError(
             f"off current has not settled: {earlier:.6g} A, then {total:.6g} A "
-            f"over the last {tail:.0%} of the record")
+            f"over {where}")
+    return total, parts
 
+
+def figures(time, ivdd, iref, tail=TAIL):
+    time = check_time(time)
+    ivdd = np.asarray(ivdd, dtype=float)
+    iref = np.asarray(iref, dtype=float)
+    span = tail * (time[-1] - time[0])
+    last = (time[-1] - span, time[-1])
+    before = (time[-1] - 2 * span, time[-1] - span)
+
+    total, parts = settled_current(time, ivdd, iref, last, before, SETTLE_ABS,
+                                   f"the last {tail:.0%} of the record")
     return {
         "off_ua":  total * 1e6,
         "ivdd_ua": parts["ivdd"] * 1e6,

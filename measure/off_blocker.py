@@ -7,12 +7,12 @@ import sys
 import numpy as np
 
 from measure import MeasureError, command
+from measure.off import settled_current
 from measure.rawfile import read_plot
-from measure.tone import check_time, tone, window_mean
+from measure.tone import check_time, tone
 
 F0          = 2.45e9
 WINDOW      = 20e-9
-SETTLE_REL  = 0.10
 SETTLE_ABS  = 10e-9
 
 
@@ -27,21 +27,8 @@ def figures(time, ivdd, iref, vin, vout, f0=F0, span=WINDOW):
             f"record of {(time[-1] - time[0]) * 1e9:.6g} ns is shorter than two "
             f"{span * 1e9:.6g} ns windows")
 
-    # off current, as in the off bench
-    parts = {}
-    for name, current in (("ivdd", ivdd), ("iref", iref)):
-        mean = window_mean(time, current, *last)
-        if mean < 0:
-            raise MeasureError(
-                f"{name} mean {mean:.6g} A is negative; it must be the current delivered")
-        parts[name] = mean
-
-    total = parts["ivdd"] + parts["iref"]
-    earlier = window_mean(time, ivdd + iref, *before)
-    if abs(total - earlier) > SETTLE_REL * abs(total) + SETTLE_ABS:
-        raise MeasureError(
-            f"off current has not settled: {earlier:.6g} A, then {total:.6g} A "
-            f"over the last two {span * 1e9:.6g} ns windows")
+    total, parts = settled_current(time, ivdd, iref, last, before, SETTLE_ABS,
+                                   f"the last two {span * 1e9:.6g} ns windows")
 
     # isolation, differential output over differential input at the tone
     source = abs(tone(time, vin, f0, *last))
