@@ -629,3 +629,17 @@ with an ideal 1 S common-mode conductance on the outputs (the differential
 mode untouched) moved the transistors' 1 dB point from +0.92 to +1.85 dBm,
 while still compressing 2.5 dB at +6 dBm against the model's 0.92 dB. The
 rest was not traced.
+
+39. The model's output block lost its operating point at ss_hot
+===============================================================
+
+After the power-down clamps and the vcas pull-down were added, the model
+bench stopped at ss_hot: output.sp, the cascode and tank block driven by
+ideal currents at dp and dn, failed dynamic gmin, true gmin and source
+stepping with "singular matrix" at a node of tw_biasgen, and the bench
+refuses a run whose stepping never resolves. The ideal drive forces the
+bias current into dp and dn from the first iteration, where the default
+start leaves the cascodes off. A nodeset of 0.6 V on dp and dn, near the
+cascodes' sources, lets dynamic gmin stepping finish, and the model rows
+read at ss_hot again (``signoff sim signoff/lna.toml model --corner
+ss_hot``).

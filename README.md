@@ -200,7 +200,8 @@ the same deck. The figures of the run of section 3 are listed below.
 
 Most of the off current at ff_cold and 85 C is the input pair's subthreshold
 leakage from Ld, against a limit of 10 uA; the clamps and the blocked
-cascodes cut it from 1.09 to 0.38 uA. The locked
+cascodes cut it to 0.38 uA from 1.09 uA in the sign-off run of the release
+before. The locked
 start-up row runs with en tied high through 1 kohm during the supply ramp.
 The wake-up meets the project's 200 ns goal at every corner. The Verilog-A
 model has the en pin and draws the supply current, and wakes within 4 ns of
@@ -209,8 +210,9 @@ the transistors at tt and ss_cold (section 8).
 The off_blocker testbench holds en low and drives a 2.45 GHz tone from the
 100 ohm source for 120 ns, and reads the mean current from vdd plus the
 reference's over the last 20 ns and the output over the input amplitude. The
-off state takes up to about -0.3 dBm at tt below 10 uA (a sweep at tt read
-2.0, 4.8, 7.8 and 13.1 uA at -2, -1, -0.5 and 0 dBm).
+off state takes up to about -0.3 dBm at tt below 10 uA (a sweep at tt with
+`signoff sim` on the extracted blocks read 2.0, 4.8, 7.8 and 13.1 uA at -2,
+-1, -0.5 and 0 dBm).
 
 ## 5. Single-ended input
 
