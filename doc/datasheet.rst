@@ -297,9 +297,9 @@ off_blocker testbench drives a 2.45 GHz tone from the 100 ohm source for
 120 ns with en low and reads the mean current from vdd plus the reference's
 over the last 20 ns, and the output over the input amplitude. The off state
 takes up to about -0.3 dBm available at tt below 10 uA: a sweep of that
-testbench at tt (``signoff sim``, work tree, extracted blocks) read 2.0, 4.8,
-7.8 and 13.1 uA at -2, -1, -0.5 and 0 dBm,
-with the output 42.5 to 48.5 dB below the input.
+testbench at tt (``signoff sim``, work tree, extracted blocks) read 2.0,
+4.8, 7.8 and 13.1 uA at -2, -1, -0.5 and 0 dBm, with the output 42.5 to
+48.5 dB below the input.
 
 A change of hg kicks the outputs' common mode through the bank switch's gate
 charge: 73.5 mV at tt in the tran testbench of the same run, back within a
@@ -654,8 +654,8 @@ No lattice inductor lies across Ls at DC, so ID1 and ID2 are those of tw_lna
 alone (rows se_id1 and se_id2). The coupled Ls lowers the common-mode
 impedance of the amplifier's inputs at 2.45 GHz from 169 + j162 ohm to
 25 + j40 ohm a side (cm testbench at tt, ``signoff sim`` before and after,
-extracted blocks), which a lattice
-of Q = 10 inductors needs to stay balanced.
+extracted blocks), which a lattice of Q = 10 inductors needs to stay
+balanced.
 
 The lattice is detuned from a power match toward the amplifier's noise
 optimum, which lies above 100 ohm differential. With equal 71 ohm arms the
