@@ -42,6 +42,9 @@ PARAMETERS = [
     ("par_vedge_v",         "vedge",        "V"),
     ("par_gedge_ms",        "gedge",        "mS"),
     ("par_sedge_mv",        "sedge",        "mV"),
+    ("par_vstack_v",        "vstack",       "V"),
+    ("par_gstack_ms",       "gstack",       "mS"),
+    ("par_sstack_mv",       "sstack",       "mV"),
     ("par_en_nv",           "en",           "nV/rtHz"),
     ("par_in_pa",           "in",           "pA/rtHz"),
     ("par_gcor_ms",         "gcor",         "mS"),
@@ -63,9 +66,7 @@ PARAMETERS = [
 
 # model figures beside the transistors': label, model's (bench, figure),
 # transistors' (bench, figure) or None, unit; a bench of kind "post" is a
-# deck whose figures its post command printed, and a bench ending in "?" may
-# have printed nothing, which reads "none" (model_p1db, whose model reaches no
-# 1 dB point on the staircase; see signoff/pending)
+# deck whose figures its post command printed
 AGREEMENT = [
     ("HG gain at 2.45 GHz",       ("model", "gain_hg_db"),   ("model", "gain_hg_tr_db"),   "dB"),
     ("LG gain at 2.45 GHz",       ("model", "gain_lg_db"),   ("model", "gain_lg_tr_db"),   "dB"),
@@ -76,7 +77,7 @@ AGREEMENT = [
     ("HG NF from 50 ohm",         ("model", "nf_r50_db"),    ("model", "nf_r50_tr_db"),    "dB"),
     ("HG NF from 100 ohm",        ("model", "nf_hg_db"),     ("model", "nf_hg_tr_db"),     "dB"),
     ("HG NF from 200 ohm",        ("model", "nf_r200_db"),   ("model", "nf_r200_tr_db"),   "dB"),
-    ("LG input P1dB",             ("model_p1db?", "ip1db_lg_dbm"),
+    ("LG input P1dB",             ("model_p1db", "ip1db_lg_dbm"),
                                   ("post:p1db", "ip1db_lg_dbm"),                          "dBm"),
     ("HG IIP3",                   ("model", "iip3_hg_dbm"),  None,                         "dBm"),
     ("Wake-up",                   ("model", "wake_ns"),      ("post:wake", "wake_ns"),     "ns"),
@@ -291,11 +292,6 @@ def parameters(spec, corners):
 
 def agreement_figure(spec, source, corner):
     bench, name = source
-    if bench.endswith("?"):
-        path = Path(spec) / bench.removesuffix("?") / corner / "command.log"
-        if path.is_file() and not FIGURE.search(path.read_text(errors="replace")):
-            return None
-        bench = bench.removesuffix("?")
     if bench.startswith("post:"):
         return read_bench(spec, bench.removeprefix("post:"), corner, name)
     printed = read_printed(spec, bench, corner)
@@ -310,7 +306,7 @@ def agreement(spec, corners):
         cells = [label, unit]
         for corner in corners:
             ours = agreement_figure(spec, model, corner)
-            text = "none" if ours is None else f"{ours:.2f}"
+            text = f"{ours:.2f}"
             if circuit is not None:
                 text += f" / {agreement_figure(spec, circuit, corner):.2f}"
             cells.append(text)

@@ -302,14 +302,13 @@ runs at tt.
      - medium
      - The output current compresses as x (1 + (x/ilim)^2)^(-qlim), fitted
        on an input-block staircase to +2 dBm; the output edge acts in
-       high gain only (Design failures, section 30). Own row model_p1db, at
-       most 1 dB, every corner, in the command bench model_p1db, which
-       runs the p1db testbench's staircase on the model and the
-       transistors.
-     - model_p1db at every corner: -3.65 against -4.10 dBm at tt, 0.67 dB
-       at worst (ff_cold, -2.87 against -3.53 dBm). The high-gain IIP3
-       of the model is 3.75 dBm at tt, against 3.6 dBm from ``make
-       twotone`` on the transistors.
+       high gain only (Design failures, section 30), and since the coupled
+       Ls pair a stack edge in low gain, fitted on the input block with
+       its outputs swung along the low-gain load line (Design failures,
+       section 38). Own row model_p1db, at most 1 dB, every corner, in the
+       command bench model_p1db, which runs the p1db testbench's staircase
+       on the model and the transistors.
+     - model_p1db at every corner: MODEL_P1DB_FIGURES.
    * - R5-10
      - The model had no supply or enable: 17 dB of gain at 0.15 V, and no
        supply current.

@@ -623,12 +623,37 @@ attempts, each run at tt on the model_p1db staircase:
   cascode cutting off once the drive exceeds the bias current, a limit the
   input block already holds, and not by the output swing.
 
-The row stays in the pending list. Part of the cause is the outputs' common
-mode, which neither block carries: a scratch copy of the p1db testbench at tt
-with an ideal 1 S common-mode conductance on the outputs (the differential
-mode untouched) moved the transistors' 1 dB point from +0.92 to +1.85 dBm,
-while still compressing 2.5 dB at +6 dBm against the model's 0.92 dB. The
-rest was not traced.
+Part of the cause is the outputs' common mode, which neither block carries:
+a scratch copy of the p1db testbench at tt with an ideal 1 S common-mode
+conductance on the outputs (the differential mode untouched) moved the
+transistors' 1 dB point from +0.92 to +1.85 dBm, while still compressing
+2.5 dB at +6 dBm against the model's 0.92 dB.
+
+The rest was traced later. A scratch copy of the p1db testbench that saved
+the nodes of each side showed, at tt and ff_cold, the whole amplifier's
+compression beyond that of the model without edges (whose limiter follows
+the input block) growing with the stack's squeeze: outp less inp at its
+least is 0.64 V (tt) and 0.68 V (ff_cold) where the excess passes 0.03 to
+0.06 dB, and 0.44 and 0.45 V where it reaches 0.30 and 0.39 dB. inp swings with outp (0.25 V against 0.92 V at +1 dBm at
+tt) and dp with inp, so M3 and M1 are squeezed together. Two more attempts,
+on the model_p1db command bench a corner at a time (``signoff sim
+signoff/lna.toml model_p1db --corner C``, work tree):
+
+- The output edge of the high-gain fit, acting in both ranges on the output
+  less the input's excursion, read 0.53 dB at tt, 0.59 dB at ss_hot and
+  0.24 dB at ss_cold, but 2.02 dB early at ff_cold (-0.95 against
+  +1.07 dBm): the high-gain knee, where a rising cascode conductance tells
+  against a 640 ohm tank, lies nearer vdd than the low-gain squeeze.
+- Kept: a stack edge of its own in low gain, on the output's fall less the
+  input's, fitted on the input block with its outputs swung as the
+  low-gain tank swings them in small signal and their common mode on the
+  tank's common-mode path (model section of the datasheet). Swung about
+  vdd alone, with no common-mode load, the block lost 0.44 dB at 0 dBm at
+  ff_cold; on the tank's common mode, 0.60 dB. The model's low-gain P1dB
+  against the transistors' then reads +0.92 against +0.92 dBm at tt
+  (0.001 dB), -0.04 against +0.15 dBm at ss_hot (0.19 dB), -1.33 against
+  -1.12 dBm at ss_cold (0.21 dB) and +1.16 against +1.07 dBm at ff_cold
+  (0.08 dB), and the row left the pending list.
 
 39. The model's output block lost its operating point at ss_hot
 ===============================================================

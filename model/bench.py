@@ -74,6 +74,15 @@ OUTPUT_PITCH = 2
 # the edge fit must follow the output block's compression this closely
 EDGE_FIT_DB = 0.05
 
+# steps of the input block swung along its low-gain load line (to 0 dBm, the
+# first of input_steps.sp's), the least output voltage at which a step still
+# counts, and how closely the stack edge must follow the current it loses
+SWING_STEPS    = 9
+SWING_FLOOR    = 0.1
+STACK_FIT_DB   = 0.1
+# the swung block must lose this much before a stack edge is read
+STACK_LEAST_DB = 0.3
+
 # compression that the input staircase must show before a limit is read
 FLAT_DB = 0.1
 
@@ -309,7 +318,7 @@ def tank_y(parameters, w):
 
 
 def softplus(x, s):
-    return np.where(x > 0, x + s * np.log1p(np.exp(-np.abs(x) / s)), s * np.log1p(np.exp(x / s)))
+    return np.maximum(x, 0) + s * np.log1p(np.exp(-np.abs(x) / s))
 
 
 ANGLES = np.linspace(0.0, 2 * np.pi, 720, endpoint=False)
@@ -347,6 +356,54 @@ def fit_edge(amplitudes, gain_db, total):
         raise BenchError(f"no edge follows the output block within {EDGE_FIT_DB} dB "
                          f"(worst {worst:.3f} dB)")
     return [float(value) for value in fit.x]
+
+
+# The stack edge takes the current gstack softplus(-s - vstack, sstack) off the
+# output's draw, with s = Re{D exp(j angle)} the output's excursion less the
+# input's, D the difference of their tones.
+
+def stack_fundamental(difference, vstack, gstack, sstack):
+    """Tone of the stack edge's current for the stack voltage's tone difference."""
+    stack = np.real(difference * np.exp(1j * ANGLES))
+    current = gstack * softplus(-stack - vstack, sstack)
+    return 2 * np.mean(current * np.exp(-1j * ANGLES))
+
+
+def stack_gain_db(linear, differences, vstack, gstack, sstack):
+    """The drawn current's tone less the stack edge's, in dB against the linear draw."""
+    return np.array([20 * np.log10(abs(d - stack_fundamental(x, vstack, gstack, sstack))
+                                   / abs(d))
+                     for d, x in zip(linear, differences)])
+
+
+def fit_stack(linear, differences, gain_db):
+    """vstack, gstack, sstack and worst error (dB) that give the swung block's lost current.
+
+    A block that loses less than STACK_LEAST_DB shows no edge, and gstack is
+    zero. linear is the draw a side that the block would take without the edge,
+    differences the tones of the output's excursion less the input's, and
+    gain_db the draw measured against linear.
+    """
+    linear = np.asarray(linear, dtype=complex)
+    differences = np.asarray(differences, dtype=complex)
+    moved = np.asarray(gain_db, dtype=float)
+    if moved.min() > -STACK_LEAST_DB:
+        # no edge within the swing: gstack of zero, the knee at the largest swing
+        return [float(np.max(np.abs(differences))), 0.0, 0.05, float(np.max(np.abs(moved)))]
+
+    # start at the first step that has lost 0.1 dB
+    knee = abs(differences[np.nonzero(moved <= -0.1)[0][0]])
+    start = [0.8 * knee, 0.25 * float(np.max(np.abs(linear) / np.abs(differences))), 0.05]
+
+    def error(p):
+        return stack_gain_db(linear, differences, *p) - moved
+
+    fit = least_squares(error, start, bounds=([0.0, 0.0, 1e-3], [2.0, 1.0, 0.5]))
+    worst = float(np.max(np.abs(fit.fun)))
+    if not fit.success or worst > STACK_FIT_DB:
+        raise BenchError(f"no stack edge follows the swung input block within "
+                         f"{STACK_FIT_DB} dB (worst {worst:.3f} dB)")
+    return [float(value) for value in fit.x] + [worst]
 
 
 def step_tones(plot, names, step, count, periods=PERIODS, f0=F0):
@@ -543,6 +600,58 @@ def operating_point(folder):
     return idc, supply, float(plot.real("v(iref)")[0])
 
 
+def at_f0(freq, values):
+    return complex(np.interp(F0, freq, values.real), np.interp(F0, freq, values.imag))
+
+
+def output_admittance(folder):
+    """Y22 of the input block, and the sweep's frequencies."""
+    freq, _, y21 = admittances(folder, "input_y1.raw")
+    y2 = raw(folder, "input_y2.raw")
+    if not np.allclose(y2.scale, freq):
+        raise BenchError("input block sweeps differ")
+    return freq, (y2.vector("iout") - y21 * y2.vector("vin")) / y2.vector("vout")
+
+
+def swing_gain(folder):
+    """Small-signal gain from the source's EMF to one output in low gain, at F0."""
+    freq, y11, y21 = admittances(folder, "input_y1.raw")
+    _, y22 = output_admittance(folder)
+    tank = raw(folder, "tank_lg.raw")
+    if not np.allclose(tank.scale, freq):
+        raise BenchError("input block and tank sweeps differ")
+    load = tank.vector("iout") / tank.vector("vout")
+    return -at_f0(freq, y21) / (at_f0(freq, y22 + load) * (1 + RS / 2 * at_f0(freq, y11)))
+
+
+def swing_drive(folder):
+    gain = swing_gain(folder)
+    (folder / "swing_drive.spice").write_text(
+        f"* output swing of the input block, written by model/bench.py\n"
+        f".param gswing = {abs(gain):.9e}\n.param phswing = {np.angle(gain):.9e}\n")
+
+
+def stack_parameters(folder, vin_held, iout_held, vdd):
+    """The stack edge, from the swung input block against the held one, step by step.
+
+    At each step the draw that the swung block would take without the edge is
+    the held block's transadmittance at that step times the swung block's
+    input, plus Y22 times its output.
+    """
+    swing = raw(folder, "input_swing.raw")
+    vin, vout, iout = step_tones(swing, ("vin", "vout", "iout"), INPUT_STEP, SWING_STEPS)
+    freq, y22 = output_admittance(folder)
+    # a step counts while the swung output stays above the floor
+    kept = np.nonzero(vdd - np.abs(vout) / 2 >= SWING_FLOOR)[0]
+    if kept.size < 4:
+        raise BenchError(f"{kept.size} steps of the swung input block stay above "
+                         f"{SWING_FLOOR} V, 4 needed")
+    held = iout_held[:SWING_STEPS] / vin_held[:SWING_STEPS]
+    linear = (held * vin + at_f0(freq, y22) * vout) / 2
+    gain_db = 20 * np.log10(np.abs(iout / 2) / np.abs(linear))
+    return fit_stack(linear[kept], (vout / 2 - vin / 2)[kept], gain_db[kept])
+
+
 def admittances(folder, name):
     plot = raw(folder, name)
     return plot.scale, plot.vector("iin") / plot.vector("vin"), plot.vector("iout") / plot.vector("vin")
@@ -611,6 +720,10 @@ def parameters(folder, cload, vdd):
     values["ilim"], values["qlim"], values["limit_err_db"] = fit_limiter(
         amplitudes, 20 * np.log10(np.abs(iout / vin)))
 
+    # stack edge, from the same block swung along its low-gain load line
+    values["vstack"], values["gstack"], values["sstack"], values["stack_err_db"] = \
+        stack_parameters(folder, vin, iout, vdd)
+
     # output edge, fitted to the output block's compression beside the model's
     # own output admittance
     steps = raw(folder, "output_steps.raw")
@@ -632,7 +745,8 @@ def parameters(folder, cload, vdd):
 
 MODEL_KEYS = ("gin", "cin", "lin", "rin", "gm", "cm", "fp", "ilim", "qlim", "g22", "c22",
               "gt_hg", "ct_hg", "lt_hg", "rt_hg", "gt_lg", "ct_lg", "lt_lg", "rt_lg",
-              "vedge", "gedge", "sedge", "en2", "in2", "gcor", "ccor",
+              "vedge", "gedge", "sedge", "vstack", "gstack", "sstack",
+              "en2", "in2", "gcor", "ccor",
               "ion", "kgm", "kgin", "rref", "iref0", "vhead", "shead", "khead", "vfit", "twake")
 
 
@@ -730,6 +844,8 @@ def fit_blocks(folder, header, netlist, vdd, temp, cload):
     output_drive(folder, idc)
     for deck in ("input_steps.sp", "tank.sp", "output.sp", "input_wake.sp"):
         run(folder, deck)
+    swing_drive(folder)
+    run(folder, "input_swing.sp")
     values = parameters(folder, cload, vdd)
     write_model(folder, values, vdd, temp)
     return values
@@ -828,6 +944,8 @@ def parameter_figures(values):
         "lt_lg": ("par_lt_lg_nh", 1e9), "rt_lg": ("par_rt_lg_ohm", 1.0),
         "vedge": ("par_vedge_v", 1.0), "gedge": ("par_gedge_ms", 1e3),
         "sedge": ("par_sedge_mv", 1e3),
+        "vstack": ("par_vstack_v", 1.0), "gstack": ("par_gstack_ms", 1e3),
+        "sstack": ("par_sstack_mv", 1e3), "stack_err_db": ("par_stack_err_db", 1.0),
         "gcor": ("par_gcor_ms", 1e3), "ccor": ("par_ccor_ff", 1e15),
         "idc": ("par_idc_ma", 1e3), "ion": ("par_ion_ma", 1e3),
         "kgm": ("par_kgm", 1.0), "kgin": ("par_kgin", 1.0), "rref": ("par_rref_kohm", 1e-3),

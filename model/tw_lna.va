@@ -50,12 +50,20 @@ module tw_lna(inp, inn, outp, outn, hg, en, iref, vdd, vss);
     parameter real lt_lg = 15e-9  from (0:inf);
     parameter real rt_lg = 0.0    from [0:inf);
 
-    // output edge, high gain only: beyond vedge below vdd the cascode leaves
+    // output edge, high gain: beyond vedge below vdd the cascode leaves
     // saturation, and the output takes a conductance gedge, turned on over
-    // sedge. In low gain the output block, driven up to ID1, stays linear.
+    // sedge
     parameter real vedge = 0.4    from (0:inf);
     parameter real gedge = 0.0    from [0:inf);
     parameter real sedge = 0.03   from (0:inf);
+
+    // stack edge, low gain: under a large input the source node swings with
+    // the output, and the stack of cascode and input device is squeezed by
+    // the output's fall less the input's, the stack voltage s; beyond vstack
+    // the output takes a conductance gstack, turned on over sstack
+    parameter real vstack = 0.6   from (0:inf);
+    parameter real gstack = 0.0   from [0:inf);
+    parameter real sstack = 0.03  from (0:inf);
 
     // input noise two-port: series voltage en2 (V^2/Hz), and a current into
     // the pin of gcor e + ccor de/dt plus an uncorrelated part in2 (A^2/Hz)
@@ -90,7 +98,7 @@ module tw_lna(inp, inn, outp, outn, hg, en, iref, vdd, vss);
 
     real select, enable, gt, ct, lt, rt;
     real supply, reference, bias, bias_gm, bias_gin, limit, tpole;
-    real edge_p, edge_n;
+    real stack_p, stack_n, edge_p, edge_n;
     real vin_p, vin_n, vout_p, vout_n, ilin_p, ilin_n, iout_p, iout_n;
 
     analog function real limiter;
@@ -198,11 +206,15 @@ module tw_lna(inp, inn, outp, outn, hg, en, iref, vdd, vss);
         I(inp, vss) <+ ilin_p - iout_p;
         I(inn, vss) <+ ilin_n - iout_n;
 
-        // output admittance, tank and output edge
+        // output admittance, tank, output edge and stack edge
         vout_p = V(outp, vdd);
         vout_n = V(outn, vdd);
-        edge_p = -select * gedge * softplus(-vout_p - vedge, sedge);
-        edge_n = -select * gedge * softplus(-vout_n - vedge, sedge);
+        stack_p = vout_p - V(inp, vss);
+        stack_n = vout_n - V(inn, vss);
+        edge_p = -select * gedge * softplus(-vout_p - vedge, sedge)
+                 - (1.0 - select) * gstack * softplus(-stack_p - vstack, sstack);
+        edge_n = -select * gedge * softplus(-vout_n - vedge, sedge)
+                 - (1.0 - select) * gstack * softplus(-stack_n - vstack, sstack);
         I(outp, vdd) <+ (g22 + gt) * vout_p + ddt((c22 + ct) * vout_p) + edge_p
                         + V(ltank_p, vss) / `R_STATE;
         I(outn, vdd) <+ (g22 + gt) * vout_n + ddt((c22 + ct) * vout_n) + edge_n

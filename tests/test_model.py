@@ -13,9 +13,9 @@ import pytest
 from measure import MeasureError
 from model.bench import (NOISE_SOURCES, BenchError, block_netlist, check_staircase, edge_gain_db,
                          failure_in, fit_edge, fit_headroom, fit_limiter, fit_noise, fit_pole,
-                         fit_rc, fit_tank, fit_wake, headroom, limiter_gain_db, output_noise,
-                         parameters, retarget, staircase_lines, subckt_body, two_port,
-                         wake_response)
+                         fit_rc, fit_stack, fit_tank, fit_wake, headroom, limiter_gain_db,
+                         output_noise, parameters, retarget, softplus, stack_gain_db,
+                         staircase_lines, subckt_body, two_port, wake_response)
 from support import ROOT
 
 F0 = 2.45e9
@@ -526,3 +526,84 @@ def test_edge_fit_needs_compression():
     amplitudes = 0.0219 * 10 ** (np.arange(8) / 10)
     with pytest.raises(BenchError, match="never compresses"):
         fit_edge(amplitudes, np.zeros(8), TOTAL)
+
+
+
+def test_stack_fit_recovers_its_parameters():
+    differences = np.array([0.033, 0.065, 0.13, 0.26, 0.41, 0.52, 0.65, 0.82, 1.03]) * np.exp(0.3j)
+    linear = -4.4e-3 * differences * np.exp(-0.2j)
+    gain = stack_gain_db(linear, differences, 0.65, 7.7e-3, 0.07)
+    vstack, gstack, sstack, worst = fit_stack(linear, differences, gain)
+    assert vstack == pytest.approx(0.65, abs=0.01)
+    assert gstack == pytest.approx(7.7e-3, rel=0.05)
+    assert sstack == pytest.approx(0.07, rel=0.1)
+    assert worst < 0.01
+
+
+def test_stack_edge_takes_current_only_past_its_knee():
+    # the draw peaks as the output falls, so it is in antiphase with the stack
+    differences = np.array([0.1, 0.3, 0.5, 0.9, 1.2])
+    gain = stack_gain_db(-4.4e-3 * differences, differences, 0.65, 7.7e-3, 0.035)
+    assert np.all(np.abs(gain[:3]) < 0.01)
+    assert gain[3] < -1.0 and gain[4] < gain[3]
+
+
+def test_stack_fit_without_lost_current_gives_no_edge():
+    differences = 0.033 * 10 ** (np.arange(8) / 10)
+    vstack, gstack, _, worst = fit_stack(-4.4e-3 * differences, differences,
+                                         np.full(8, -0.2))
+    assert gstack == 0.0 and vstack == pytest.approx(differences.max())
+    assert worst == pytest.approx(0.2)
+
+
+def test_stack_fit_that_misses_fails():
+    # a loss that rises and falls again is no edge
+    differences = np.array([0.1, 0.3, 0.5, 0.7, 0.9, 1.1])
+    with pytest.raises(BenchError, match="no stack edge follows"):
+        fit_stack(-4.4e-3 * differences, differences,
+                  np.array([0.0, 0.0, -1.0, -2.0, -0.5, 0.0]))
+
+
+EDGE_DECK = """model output and stack edges at DC
+.model twm tw_lna gm=0 gt_hg=1m gt_lg=4m lt_hg=15n lt_lg=15n rt_hg=1e6 rt_lg=1e6 {extra}
+Vdd vdd 0 1.2
+Iref vdd iref 50u
+Vhg hg 0 {hg}
+Ven en 0 1.2
+Vip inp 0 {vin}
+Vin inn 0 {vin}
+Vop outp 0 0.75
+Von outn 0 0.75
+N1 inp inn outp outn hg en iref vdd 0 twm
+.control
+pre_osdi tw_lna.osdi
+op
+let iout = i(vop)
+print iout
+.endc
+.end
+"""
+
+EDGES = "vedge=0.4 gedge=4m sedge=35m vstack=0.55 gstack=8m sstack=50m"
+
+
+def edge_current(compiled, hg, vin, extra):
+    text = EDGE_DECK.replace("{hg}", str(hg)).replace("{vin}", str(vin)).replace("{extra}", extra)
+    name = f"edge_{hg}_{vin}_{'on' if extra else 'off'}.sp"
+    return printed_value(run_model(compiled, name, text), "iout")
+
+
+# The output sits 0.45 V below vdd. In high gain the output edge, 0.4 V
+# below vdd, reads the output alone; in low gain the stack edge reads the
+# output's fall less the input's, so an input 0.15 V up takes the stack from
+# 0.10 V short of its knee to 0.05 V past it. Each edge pushes current into
+# the output pin, which its source takes up.
+@pytest.mark.parametrize("hg, vin, expected", [
+    (1.2, 0.0, 4e-3 * float(softplus(np.array(0.45 - 0.4), 0.035))),
+    (1.2, 0.15, 4e-3 * float(softplus(np.array(0.45 - 0.4), 0.035))),
+    (0.0, 0.0, 8e-3 * float(softplus(np.array(0.45 - 0.55), 0.05))),
+    (0.0, 0.15, 8e-3 * float(softplus(np.array(0.45 + 0.15 - 0.55), 0.05))),
+])
+def test_edges_read_their_own_voltages(compiled, hg, vin, expected):
+    edge = edge_current(compiled, hg, vin, EDGES) - edge_current(compiled, hg, vin, "")
+    assert edge == pytest.approx(expected, rel=1e-3)

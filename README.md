@@ -392,8 +392,10 @@ stand in for the transistors in a receiver testbench. Each half holds the
 input admittance with Ls's resonance, a noise two-port at the input (a
 series voltage and a correlated pin current), a transadmittance with a pole,
 a soft compression of the output current, the output admittance of the
-input stage, the tank of each range as R, L and C with Ld's series loss, and
-an output edge where the cascodes leave saturation in high gain. Its bias
+input stage, the tank of each range as R, L and C with Ld's series loss, an
+output edge where the cascodes leave saturation in high gain, and a stack
+edge in low gain, where the output's fall less the input's squeezes the
+cascode and the input device together. Its bias
 draws the input stage's supply current from vdd, follows the current into
 iref, falls below a fitted supply headroom and wakes after en through eight
 equal lags. The mixer load stays in the testbench.
@@ -403,22 +405,21 @@ The model bench (`model/bench.py`, the command bench model of
 through the sign-off's corner header and extracted netlist, never from the
 whole amplifier's response: the input stage with its outputs held at AC
 ground (admittances, noise from four sources, a supply sweep, a second
-reference, a staircase to +6 dBm and a wake-up), the tank with Ld and the
-mixer load in each range, and the cascodes with the tank driven by a current
-at dp. It then runs the model and the transistor amplifier side by side,
+reference, a staircase to +6 dBm and a wake-up), the same stage with its
+outputs swung as the low-gain tank swings them in small signal and their
+common mode on the tank, the tank with Ld and the mixer load in each range,
+and the cascodes with the tank driven by a current at dp. It then runs the model and the transistor amplifier side by side,
 and the wake testbench on the model. The command bench model_p1db runs the
 same fits and then the p1db testbench's staircase on the model and on the
 transistors; no planted fault reruns it. In the sign-off run of section 3
 (extracted blocks, four corners), the model agrees with the transistors within 0.004 dB on high-gain
 gain at 2.45 GHz, within 0.005 dB on noise figure from 50, 100 and 200 ohm
-(row model_nf_source) and within 0.37 dB on gain from 1 to 10 GHz. On
-low-gain compression it is too soft since the coupled Ls pair (row
-model_p1db, pending): the model reaches no 1 dB point by +6 dBm, where the
-transistors reach it near +1 dBm (Design failures, section 38). Its wake-up
-reads 105 ns at tt against 106 ns on the transistors, and its high-gain
-IIP3 7.1 dBm at tt against 5.1 dBm from the two-tone run of the
-transistors on this release (`make twotone`, outside CI), 2 dB high for the
-same reason. The equations, the parameters at
+(row model_nf_source) and within 0.37 dB on gain from 1 to 10 GHz, and
+its low-gain P1dB within MODEL_P1DB_WORST dB of the transistors' (row model_p1db, Design
+failures, section 38). Its wake-up reads 105 ns at tt against 106 ns on the
+transistors, and its high-gain IIP3 7.1 dBm at tt against 5.1 dBm from the
+two-tone run of the transistors (`make twotone`, outside CI), 2 dB high; the
+cause is not traced. The equations, the parameters at
 every corner and the comparison with the transistors are in the datasheet,
 section 11, which also says where the model is not valid: the common mode,
 the output match and reverse transmission, the off state's leakage and
