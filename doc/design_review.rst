@@ -308,7 +308,11 @@ runs at tt.
        section 38). Own row model_p1db, at most 1 dB, every corner, in the
        command bench model_p1db, which runs the p1db testbench's staircase
        on the model and the transistors.
-     - model_p1db at every corner: MODEL_P1DB_FIGURES.
+     - model_p1db at every corner: +0.92 against +0.92 dBm at tt
+       (0.0008 dB), 0.21 dB at worst (ss_cold, -1.33 against -1.12 dBm),
+       clean-clone CI run of this release. The high-gain IIP3 of the model
+       is 7.14 dBm at tt in the same run, against 5.1 dBm from ``make
+       twotone`` on the transistors.
    * - R5-10
      - The model had no supply or enable: 17 dB of gain at 0.15 V, and no
        supply current.

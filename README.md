@@ -65,8 +65,7 @@ Every row of the specification's limits and the project's own rows are listed
 below with the tt figure and the worst figure over the corners tt, ss_hot,
 ff_cold and ss_cold. The figures come from the `signoff run signoff/lna.toml`
 of a clean-clone run of `.ci/run` on this release (section 9), which ended
-SIGNOFF OPEN with the model's compression row pending; a run in the work tree
-gave the same figures for every other block. In that run every drawn block
+SIGNOFF PASS. In that run every drawn block
 (`tw_core`, `tw_tank`, `tw_biasgen`, `tw_casbias`, `tw_mode` and `tw_balun`) is simulated
 as extracted from its layout with capacitance, and the four inductors on the
 schematic; the top level's routes between blocks keep their estimated wire
@@ -118,7 +117,7 @@ lists each. The datasheet, `doc/datasheet.rst`, holds every corner's figure.
 | model_gain_hg | >= 13 dB | 23.61 | 21.68 (ss_hot) | yes | model |
 | model_peak_hg | 2.40 to 2.50 GHz | 2.435 | 2.428 (ss_hot) | yes | model |
 | model_nf_source | <= 0.3 dB, 50 and 200 ohm | 0.0042 | 0.0042 (tt) | yes | model against extracted blocks |
-| model_p1db | <= 1.0 dB | none (no model 1 dB point) | 2.11 (ss_cold); none at ff_cold | no, pending | model against extracted blocks |
+| model_p1db | <= 1.0 dB | 0.0008 | 0.21 (ss_cold) | yes | model against extracted blocks |
 
 Rollett K and the Edwards-Sinsky mu are the least from 0.1 to 10 GHz for the
 differential mode. mu stays near 1.1 in high gain because the 100 ohm output
@@ -415,8 +414,8 @@ transistors; no planted fault reruns it. In the sign-off run of section 3
 (extracted blocks, four corners), the model agrees with the transistors within 0.004 dB on high-gain
 gain at 2.45 GHz, within 0.005 dB on noise figure from 50, 100 and 200 ohm
 (row model_nf_source) and within 0.37 dB on gain from 1 to 10 GHz, and
-its low-gain P1dB within MODEL_P1DB_WORST dB of the transistors' (row model_p1db, Design
-failures, section 38). Its wake-up reads 105 ns at tt against 106 ns on the
+its low-gain P1dB within 0.21 dB of the transistors' (row model_p1db, worst
+at ss_cold; Design failures, section 38). Its wake-up reads 105 ns at tt against 106 ns on the
 transistors, and its high-gain IIP3 7.1 dBm at tt against 5.1 dBm from the
 two-tone run of the transistors (`make twotone`, outside CI), 2 dB high; the
 cause is not traced. The equations, the parameters at
@@ -447,12 +446,13 @@ two-tone run; like `make tables`, it needs matplotlib, which CI does not
 install.
 
 `.ci/run` on a clean clone of this release, with an empty HOME on this 8-core
-machine, took 33 minutes (2003 s) and ended green: `signoff/lna.toml` SIGNOFF
-OPEN with model_p1db pending, every other configuration SIGNOFF PASS. Of
-that, the spec check of `signoff/lna.toml` took 22 minutes (1295 s), its
-faults check 9 minutes (513 s), and pytest 2 minutes. The 30-minute aim is
-missed by 3 minutes. The commit it ran differs from this release only in
-documents. A 2-core machine was not measured.
+machine, took 34 minutes (2060 s) and ended green: every configuration
+SIGNOFF PASS. Of that, the spec check of `signoff/lna.toml` took 21 minutes
+(1242 s), its faults check 11 minutes (678 s; the model fault reruns the
+model bench, whose fits now include the swung input block), and pytest
+1 minute. The 30-minute aim is missed by 4 minutes. The commit it ran
+differs from this release only in documents. A 2-core machine was not
+measured.
 
 The specification asks for no logic, so the project holds no logic, no logic
 testbench and no OpenROAD flow.
@@ -465,14 +465,12 @@ besides ngspice, OpenVAF, KLayout and the IHP SG13G2 PDK under `$PDK_ROOT`.
 The last line of a `signoff run` gives the verdict, and only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is on the pending
 list (`signoff/pending`), which CI prints. On this release
-`signoff/lna.toml` ends SIGNOFF OPEN: every row at four corners on the
-extracted blocks is met but model_p1db, which is on the pending list, and
-the four planted circuit faults are caught. `core.toml`, `tank.toml`,
+`signoff/lna.toml` ends SIGNOFF PASS: every row at four corners on the
+extracted blocks is met, and the four planted circuit faults are caught. `core.toml`, `tank.toml`,
 `biasgen.toml`, `casbias.toml`, `mode.toml` and `balun.toml` end SIGNOFF PASS
 (DRC, LVS and extraction of each drawn block, its rows, and in the core and
-the tank one planted layout fault caught). The pending list holds the model's
-low-gain compression row, the RC record's noise
-target at ss_hot, the time of `make sim` and a gap in the kit's DRC deck.
+the tank one planted layout fault caught). The pending list holds the RC
+record's noise target at ss_hot, the time of `make sim` and a gap in the kit's DRC deck.
 
 ## 10. Files
 
