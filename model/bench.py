@@ -336,6 +336,18 @@ def edge_gain_db(amplitudes, total, vedge, gedge, sedge):
                      for a in amplitudes])
 
 
+def fit_knee(error, start, tolerance, what):
+    """Knee voltage, conductance and softness of an edge, and the worst error (dB).
+
+    error gives the fitted curve less the measured one for a parameter set.
+    """
+    fit = least_squares(error, start, bounds=([0.0, 0.0, 1e-3], [2.0, 1.0, 0.5]))
+    worst = float(np.max(np.abs(fit.fun)))
+    if not fit.success or worst > tolerance:
+        raise BenchError(f"no {what} within {tolerance} dB (worst {worst:.3f} dB)")
+    return [float(value) for value in fit.x], worst
+
+
 def fit_edge(amplitudes, gain_db, total):
     """vedge, gedge and sedge that give the output block's compression."""
     amplitudes = np.asarray(amplitudes, dtype=float)
@@ -350,12 +362,8 @@ def fit_edge(amplitudes, gain_db, total):
     def error(p):
         return edge_gain_db(amplitudes, total, *p) - moved
 
-    fit = least_squares(error, start, bounds=([0.0, 0.0, 1e-3], [2.0, 1.0, 0.5]))
-    worst = float(np.max(np.abs(fit.fun)))
-    if not fit.success or worst > EDGE_FIT_DB:
-        raise BenchError(f"no edge follows the output block within {EDGE_FIT_DB} dB "
-                         f"(worst {worst:.3f} dB)")
-    return [float(value) for value in fit.x]
+    fitted, _ = fit_knee(error, start, EDGE_FIT_DB, "edge follows the output block")
+    return fitted
 
 
 # The stack edge takes the current gstack softplus(-s - vstack, sstack) off the
@@ -398,12 +406,9 @@ def fit_stack(linear, differences, gain_db):
     def error(p):
         return stack_gain_db(linear, differences, *p) - moved
 
-    fit = least_squares(error, start, bounds=([0.0, 0.0, 1e-3], [2.0, 1.0, 0.5]))
-    worst = float(np.max(np.abs(fit.fun)))
-    if not fit.success or worst > STACK_FIT_DB:
-        raise BenchError(f"no stack edge follows the swung input block within "
-                         f"{STACK_FIT_DB} dB (worst {worst:.3f} dB)")
-    return [float(value) for value in fit.x] + [worst]
+    fitted, worst = fit_knee(error, start, STACK_FIT_DB,
+                             "stack edge follows the swung input block")
+    return fitted + [worst]
 
 
 def step_tones(plot, names, step, count, periods=PERIODS, f0=F0):
