@@ -527,6 +527,13 @@ load it ran 313 s. The KLU solver, which cut the p1db staircase from 0.75 to
 steps (198 s) damped both tanks so much that the always-on gain read 3 dB low
 and the wake-up moved by two periods, so neither was taken.
 
+Measured again on a clean clone of the release with the single-ended
+testbenches and the model's stack edge, ``make sim`` took 620 s of wall
+time, the layouts and the model built first. The wake testbench still sets
+it: its run folder spans 542 s under the load of the others, against 392 s
+for the model bench and 361 s for model_p1db, whose block runs go one after
+another.
+
 33. The coupled Ls pair broke the low-gain common-mode kick
 ===========================================================
 

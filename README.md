@@ -428,11 +428,11 @@ settled.
 ## 9. Use
 
 `make sim` runs every testbench at tt, side by side on all cores, and
-prints the results table; on this 8-core machine it took 6 min 57 s on the
-release before this one, where the wake testbench alone takes about
-5 minutes, and this release adds the single-ended testbenches, whose
-staircase takes about 5 minutes more (the 3-minute target is missed and
-stays in the pending list).
+prints the results table; on a clean clone of this release on this 8-core
+machine it took 10 min 20 s (620 s) with the layouts and the model built
+first, and the wake testbench, about 9 minutes under the load of the
+others, sets that time (the 3-minute target is missed and stays in the
+pending list; Design failures, section 32).
 `make test` is the test command: it runs pytest on the measurement code, the
 model bench's fits and the rule script, builds the layout and the model, then
 runs `signoff run` on each configuration in `signoff/`. `make crossings` runs
