@@ -381,11 +381,9 @@ lies at most 12.3 um from a substrate tie (``layout/rules.py``; 12.3 um at
 the cascode bias's vcas pull-down, 1.85 um in the core).
 
 With the blocks extracted with resistance as well (``make rc``, Thorn-wren
-RC record), the high-gain noise figure was 2.515 dB at tt and 3.271 dB at
-ss_hot, 0.146 and 0.155 dB above the capacitance-only figures of the same
-record, and the nominal gain imbalance 0.015 dB at tt. That record was run on
-the release before the coupled Ls pair and the power-down clamps, and was not
-rerun for this one.
+RC record, run on this release), the high-gain noise figure is 2.532 dB at
+tt and 3.294 dB at ss_hot, 0.147 and 0.156 dB above the capacitance-only
+figures of the same record, and the nominal gain imbalance 0.009 dB at tt.
 
 .. image:: tw_core.png
 

@@ -224,7 +224,9 @@ runs at tt.
        recorded in Design failures, section 23.
      - ``make rc``: NF 2.515 dB with RC against 2.369 dB with C at tt
        (+0.146 dB, met) and 3.271 against 3.116 dB at ss_hot (+0.155 dB,
-       against 0.15 dB: missed, on the pending list).
+       against 0.15 dB: missed, on the pending list). Rerun with the
+       coupled Ls pair and the power-down clamps: 2.532 against 2.385 dB
+       at tt (+0.147 dB) and 3.294 against 3.138 dB at ss_hot (+0.156 dB).
    * - R5-3
      - The tracks that carry ID1 ran at 75 % of the electromigration limit
        (1.5 mA on 1 um of Metal3, whose limit is 2.0 mA a micrometre of

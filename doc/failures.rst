@@ -404,7 +404,9 @@ same way at tt.
 
 With every drawn block extracted, ``make rc`` gives 2.515 dB against 2.369 dB
 at tt (+0.146 dB, met) and 3.271 dB against 3.116 dB at ss_hot (+0.155 dB,
-missed by 0.005 dB). The miss stays on the pending list. The rest of the
+missed by 0.005 dB); rerun after the coupled Ls pair and the power-down
+clamps, 2.532 against 2.385 dB (+0.147 dB) and 3.294 against 3.138 dB
+(+0.156 dB). The miss stays on the pending list. The rest of the
 resistance sits in the PCells' own source strips and contacts, which the
 layout script does not draw; a wider M1 and M2 finger would cut it at the
 cost of Cgs.

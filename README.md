@@ -375,13 +375,13 @@ pending list.
 The sign-off extracts capacitance only. The RC record (`make rc`, outside CI;
 Thorn-wren RC record, section 2) extracts every drawn block with resistance
 as well and runs the noise and ac testbenches at tt and ss_hot on both
-extractions. On the release before this one (before the coupled Ls pair and
-the power-down clamps; not rerun since), the high-gain noise figure with RC was 2.515 dB
-against 2.369 dB with C only at tt (+0.146 dB) and 3.271 against 3.116 dB at
-ss_hot (+0.155 dB); the project's target of 0.15 dB is met at tt and missed
-by 0.005 dB at ss_hot, which stays on the pending list. The gain imbalance of
-the nominal halves with RC is 0.015 dB at tt and 0.013 dB at ss_hot, within
-its 0.1 dB target.
+extractions. On this release (`make rc` in the work tree), the high-gain
+noise figure with RC is 2.532 dB against 2.385 dB with C only at tt
+(+0.147 dB) and 3.294 against 3.138 dB at ss_hot (+0.156 dB); the project's
+target of 0.15 dB is met at tt and missed by 0.006 dB at ss_hot, which stays
+on the pending list. The gain imbalance of the nominal halves with RC is
+0.009 dB at tt and at ss_hot, within its 0.1 dB target. The balun is not in
+the record.
 
 ## 8. Model
 
