@@ -803,9 +803,10 @@ by the model's gain row, the reference switch's gate tied to vss
 (``tests/faults/ref_switch_on.patch``) by the off row, the balun's Cb2
 returned to inn in both the schematic and the drawn block
 (``tests/faults/balun_cap_swapped.patch``) by the single-ended output balance
-row, the input pair's
-gate taps on the other half's bus (``tests/faults/core_gate_swap.patch``) by
-LVS, and the tank's bank switch drawn without the ntap ring that ties its NWell to vdd
+row, the input pair's gate taps on the other half's bus
+(``tests/faults/core_gate_swap.patch``) by LVS, and the tank's bank switch
+drawn without the ntap ring that ties its NWell to vdd
 (``tests/faults/tank_well_tie.patch``) by LVS. Items that stay open are
-listed in ``signoff/pending``: the RC record's noise target at ss_hot, the time of ``make sim``, and a gap in the
-kit's DRC deck, which ``layout/rules.py`` covers.
+listed in ``signoff/pending``: the RC record's noise target at ss_hot, the
+time of ``make sim``, and a gap in the kit's DRC deck, which
+``layout/rules.py`` covers.
