@@ -161,9 +161,9 @@ the reference current flows to vss when off, and the off row fails at about
 Each block's shortest testbench was also run once at the crossings of the
 ranges outside the four corners, by `make crossings`. The corners and results
 are in Thorn-wren at the crossings of the ranges, section 5, from a run on
-the release before this one (before the coupled Ls pair, the power-down
-clamps and the single-ended input; not rerun since), where every row was met
-at all five crossings. The off bench
+this release (the configuration's command, in the work tree), where every
+row was met at all five crossings; the single-ended testbenches are not
+among them. The off bench
 runs there too; the wake bench, at about 11 minutes a corner with every block
 extracted, does not.
 
