@@ -446,13 +446,15 @@ two-tone run; like `make tables`, it needs matplotlib, which CI does not
 install.
 
 `.ci/run` on a clean clone of this release, with an empty HOME on this 8-core
-machine, took 34 minutes (2060 s) and ended green: every configuration
-SIGNOFF PASS. Of that, the spec check of `signoff/lna.toml` took 21 minutes
-(1242 s), its faults check 11 minutes (678 s; the model fault reruns the
-model bench, whose fits now include the swung input block), and pytest
-1 minute. The 30-minute aim is missed by 4 minutes. The commit it ran
-differs from this release only in documents. A 2-core machine was not
-measured.
+machine, took 35 minutes (2099 s) and ended green: every configuration
+SIGNOFF PASS. Of that, the spec check of `signoff/lna.toml` took 26 minutes
+(1558 s), its faults check 6 minutes (367 s), and pytest 1 minute. The
+30-minute aim is missed by 5 minutes. A run before the model bench's block
+runs went side by side took 2060 s (spec 1242 s, faults 678 s): the faults
+check, which reruns the model bench, gained what the spec check, where the
+model benches share the cores with every other testbench, lost. The commit
+it ran differs from this release only in documents. A 2-core machine was
+not measured.
 
 The specification asks for no logic, so the project holds no logic, no logic
 testbench and no OpenROAD flow.
