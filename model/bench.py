@@ -254,17 +254,6 @@ def finish(started):
         raise BenchError(f"{deck}: {failure or f'exit code {code}'} (see {log})")
 
 
-def finish_all(started):
-    """Wait for every run, and return the failures of those that failed."""
-    failures = []
-    for one in started:
-        try:
-            finish(one)
-        except BenchError as error:
-            failures.append(error)
-    return failures
-
-
 def run(folder, deck, text=None):
     finish(start(folder, deck, text))
 
@@ -858,17 +847,10 @@ def fit_blocks(folder, header, netlist, vdd, temp, cload):
     run(folder, "input.sp")
     idc, _, _ = operating_point(folder)
     output_drive(folder, idc)
-    # The swung block needs the tank's run, which is short; the other block
-    # runs go beside them, one ngspice thread each.
-    started = [start(folder, deck) for deck in ("input_steps.sp", "output.sp", "input_wake.sp")]
-    try:
-        run(folder, "tank.sp")
-        swing_drive(folder)
-        run(folder, "input_swing.sp")
-    finally:
-        failures = finish_all(started)
-    if failures:
-        raise failures[0]
+    for deck in ("input_steps.sp", "tank.sp", "output.sp", "input_wake.sp"):
+        run(folder, deck)
+    swing_drive(folder)
+    run(folder, "input_swing.sp")
     values = parameters(folder, cload, vdd)
     write_model(folder, values, vdd, temp)
     return values

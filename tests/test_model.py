@@ -12,8 +12,8 @@ import pytest
 
 from measure import MeasureError
 from model.bench import (NOISE_SOURCES, BenchError, block_netlist, check_staircase, edge_gain_db,
-                         failure_in, finish_all, fit_edge, fit_headroom, fit_limiter,
-                         fit_noise, fit_pole, fit_rc, fit_stack, fit_tank, fit_wake, headroom, limiter_gain_db,
+                         failure_in, fit_edge, fit_headroom, fit_limiter, fit_noise, fit_pole,
+                         fit_rc, fit_stack, fit_tank, fit_wake, headroom, limiter_gain_db,
                          output_noise, parameters, retarget, softplus, stack_gain_db,
                          staircase_lines, subckt_body, two_port, wake_response)
 from support import ROOT
@@ -607,14 +607,3 @@ def edge_current(compiled, hg, vin, extra):
 def test_edges_read_their_own_voltages(compiled, hg, vin, expected):
     edge = edge_current(compiled, hg, vin, EDGES) - edge_current(compiled, hg, vin, "")
     assert edge == pytest.approx(expected, rel=1e-3)
-
-
-def test_block_runs_side_by_side_report_each_failure(tmp_path):
-    started = []
-    for name, command in (("good.sp", "true"), ("bad.sp", "false"), ("also.sp", "true")):
-        log = tmp_path / f"{name[:-3]}.log"
-        log.write_text("")
-        started.append((name, log, subprocess.Popen([command])))
-    failures = finish_all(started)
-    assert [str(error).split(":")[0] for error in failures] == ["bad.sp"]
-    assert all(process.returncode is not None for _, _, process in started)
