@@ -533,10 +533,14 @@ Measured again on a clean clone of the release with the single-ended
 testbenches and the model's stack edge, ``make sim`` took 620 s of wall
 time, the layouts and the model built first. The wake testbench still sets
 it: its run folder spans 542 s under the load of the others, against 392 s
-for the model bench and 361 s for model_p1db, whose block runs then went one
-after another. They now go side by side, one ngspice thread each, which took
-the model bench at tt alone from 5 min 39 s to 2 min 50 s with the same
-figures (``signoff sim signoff/lna.toml model --corner tt``).
+for the model bench and 361 s for model_p1db, whose block runs go one after
+another. Run side by side, one ngspice thread each, the block runs took the
+model bench at tt alone from 5 min 39 s to 2 min 50 s with the same figures
+(``signoff sim signoff/lna.toml model --corner tt``), but on a clean clone
+``make sim`` then took 753 s, the wake testbench spanning 643 s under the
+heavier load, and a clean-clone CI run 2099 s against 2060 s (the spec
+check 1558 s against 1242 s, the faults check 367 s against 678 s), so the
+change was taken back.
 
 33. The coupled Ls pair broke the low-gain common-mode kick
 ===========================================================
