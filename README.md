@@ -446,15 +446,14 @@ two-tone run; like `make tables`, it needs matplotlib, which CI does not
 install.
 
 `.ci/run` on a clean clone of this release, with an empty HOME on this 8-core
-machine, took 35 minutes (2099 s) and ended green: every configuration
-SIGNOFF PASS. Of that, the spec check of `signoff/lna.toml` took 26 minutes
-(1558 s), its faults check 6 minutes (367 s), and pytest 1 minute. The
-30-minute aim is missed by 5 minutes. A run before the model bench's block
-runs went side by side took 2060 s (spec 1242 s, faults 678 s): the faults
-check, which reruns the model bench, gained what the spec check, where the
-model benches share the cores with every other testbench, lost. The commit
-it ran differs from this release only in documents. A 2-core machine was
-not measured.
+machine, took 47 minutes (2808 s) and ended green: every configuration
+SIGNOFF PASS. Of that, the spec check of `signoff/lna.toml` took 29 minutes
+(1762 s), its faults check 14 minutes (839 s), and pytest 1 minute. The same
+testbench code, two commits earlier, took 34 minutes (2060 s: spec 1242 s,
+faults 678 s) with identical figures, so the machine's speed varied between
+the runs by about a third. The 30-minute aim is missed by 4 to 17 minutes.
+The commit it ran differs from this release only in documents. A 2-core
+machine was not measured.
 
 The specification asks for no logic, so the project holds no logic, no logic
 testbench and no OpenROAD flow.
