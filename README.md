@@ -448,10 +448,11 @@ install.
 `.ci/run` on a clean clone of this release, with an empty HOME on this 8-core
 machine, took 47 minutes (2808 s) and ended green: every configuration
 SIGNOFF PASS. Of that, the spec check of `signoff/lna.toml` took 29 minutes
-(1762 s), its faults check 14 minutes (839 s), and pytest 1 minute. The same
-testbench code, two commits earlier, took 34 minutes (2060 s: spec 1242 s,
-faults 678 s) with identical figures, so the machine's speed varied between
-the runs by about a third. The 30-minute aim is missed by 4 to 17 minutes.
+(1762 s), its faults check 14 minutes (839 s), and pytest 2 minutes. An
+earlier clean-clone run of the same testbenches and model, before the model
+bench's two edge fits were made to share one function, took 34 minutes
+(2060 s: spec 1242 s, faults 678 s) with identical figures, so the machine's
+speed varied between the runs by about a third. The 30-minute aim is missed by 4 to 17 minutes.
 The commit it ran differs from this release only in documents. A 2-core
 machine was not measured.
 
