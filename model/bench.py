@@ -670,10 +670,7 @@ def parameters(folder, cload, vdd):
 
     # input stage, port referred
     freq, y11, y21 = admittances(folder, "input_y1.raw")
-    y2 = raw(folder, "input_y2.raw")
-    if not np.allclose(y2.scale, freq):
-        raise BenchError("input block sweeps differ")
-    y22 = (y2.vector("iout") - y21 * y2.vector("vin")) / y2.vector("vout")
+    _, y22 = output_admittance(folder)
 
     values["gin"], values["cin"], values["lin"], values["rin"] = fit_tank(freq, y11)
     values["g22"], values["c22"] = fit_rc(freq, y22)
@@ -710,8 +707,8 @@ def parameters(folder, cload, vdd):
             values[f"{name}_{mode}"] = value
 
     # input noise two-port, from the short-circuit output noise of each source
-    y11_f0 = complex(np.interp(F0, freq, y11.real), np.interp(F0, freq, y11.imag))
-    y21_f0 = complex(np.interp(F0, freq, y21.real), np.interp(F0, freq, y21.imag))
+    y11_f0 = at_f0(freq, y11)
+    y21_f0 = at_f0(freq, y21)
     densities = {}
     for name, zs in NOISE_SOURCES.items():
         noise = raw(folder, f"input_noise_{name}.raw")
@@ -841,6 +838,16 @@ def check_staircase():
         raise BenchError("model_p1db.sp's source, staircase or run differs from benches/p1db.sp's")
 
 
+def check_swing_staircase():
+    """The swung input block's staircase must be the held one's, step for step."""
+    def source(name):
+        return [line for line in staircase_lines((DECKS / name).read_text())
+                if not line.startswith("tran ")]
+    ours, theirs = source("input_swing.sp"), source("input_steps.sp")
+    if ours != theirs or not ours:
+        raise BenchError("input_swing.sp's source or staircase differs from input_steps.sp's")
+
+
 def fit_blocks(folder, header, netlist, vdd, temp, cload):
     """Parameters of the model at this corner, from the block runs."""
     prepare(folder, header, netlist)
@@ -849,6 +856,7 @@ def fit_blocks(folder, header, netlist, vdd, temp, cload):
     output_drive(folder, idc)
     for deck in ("input_steps.sp", "tank.sp", "output.sp", "input_wake.sp"):
         run(folder, deck)
+    check_swing_staircase()
     swing_drive(folder)
     run(folder, "input_swing.sp")
     values = parameters(folder, cload, vdd)

@@ -11,7 +11,8 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from model.bench import (NOISE_SOURCES, BenchError, block_netlist, check_staircase, edge_gain_db,
+from model.bench import (NOISE_SOURCES, BenchError, block_netlist, check_staircase,
+                         check_swing_staircase, edge_gain_db,
                          failure_in, fit_edge, fit_headroom, fit_limiter, fit_noise, fit_pole,
                          fit_rc, fit_stack, fit_tank, fit_wake, headroom, limiter_gain_db,
                          output_noise, parameters, retarget, softplus, stack_gain_db,
@@ -255,6 +256,12 @@ def test_model_staircase_is_the_p1db_testbench_s():
     check_staircase()
     deck = (ROOT / "benches" / "p1db.sp").read_text()
     assert staircase_lines(deck) != staircase_lines(deck.replace("pknee = -10", "pknee = -9"))
+
+
+def test_swung_block_staircase_is_the_held_block_s():
+    check_swing_staircase()
+    deck = (ROOT / "benches" / "model" / "input_swing.sp").read_text()
+    assert staircase_lines(deck) != staircase_lines(deck.replace("pknee = -16", "pknee = -14"))
 
 
 # =============================================================================
