@@ -498,6 +498,12 @@ runs at tt.
      - off_blocker at every corner: 0.25 uA at -5 dBm and -42.5 dB at
        0 dBm at tt; 0.34 uA (ss_hot) and -39.8 dB (ff_cold) at worst. The
        off state takes about -0.3 dBm at tt before it draws 10 uA.
+   * - R6-3
+     - With fast devices at 85 C a 0 dBm tone pulls dp and dn below vss,
+       the cascodes conduct, and off_isolation fails.
+     - medium
+     - Stated in the documents, with the circuit unchanged.
+     - None. Pending off_isolation_fast_hot (Design failures, section 40).
 
 2. Found sound
 ==============

@@ -109,7 +109,7 @@ lists each. The datasheet, `doc/datasheet.rst`, holds every corner's figure.
 | off | <= 10 uA at -20 and 85 C | 0.0025, 0.071 | 0.38 (ff_cold, 85 C) | yes | extracted blocks |
 | wake | <= 1000 ns | 106 | 126 (ss_cold) | yes | extracted blocks |
 | off_blocker | <= 10 uA with a -5 dBm tone | 0.25 | 0.34 (ss_hot) | yes | extracted blocks |
-| off_isolation | <= -30 dB with a 0 dBm tone | -42.5 | -39.8 (ff_cold) | yes | extracted blocks |
+| off_isolation | <= -30 dB with a 0 dBm tone | -42.5 | -39.8 (ff_cold) | at the four sign-off corners, fails with fast devices at 85 C at 1.08 and 1.32 V | extracted blocks |
 | cm_decay_hg | <= 0.1 | 2.3e-4 | 2.4e-4 (ff_cold) | yes | extracted blocks |
 | cm_decay_lg | <= 0.1 | 2.4e-4 | 2.6e-4 (ff_cold) | yes | extracted blocks |
 | cm_zin_hg | >= 0 ohm | 22.2 | 22.2 (ss_hot) | yes | extracted blocks |
@@ -212,6 +212,11 @@ reference's over the last 20 ns and the output over the input amplitude. The
 off state takes up to about -0.3 dBm at tt below 10 uA (a sweep at tt with
 `signoff sim` on the extracted blocks read 2.0, 4.8, 7.8 and 13.1 uA at -2,
 -1, -0.5 and 0 dBm).
+
+With fast devices at 85 C, a 0 dBm tone takes the sources below the clamped
+gates, so M1 and M2 pull dp and dn below vss and the cascodes conduct. There
+off_isolation fails its -30 dB at 1.08 and 1.32 V, and the off current at
+-5 dBm nears its 10 uA limit.
 
 ## 5. Single-ended input
 
