@@ -451,14 +451,15 @@ two-tone run; like `make tables`, it needs matplotlib, which CI does not
 install.
 
 `.ci/run` on a clean clone of this release, with an empty HOME on this 8-core
-machine, took 47 minutes (2808 s) and ended green: every configuration
-SIGNOFF PASS. Of that, the spec check of `signoff/lna.toml` took 29 minutes
-(1762 s), its faults check 14 minutes (839 s), and pytest 2 minutes. An
-earlier clean-clone run of the same testbenches and model, before the model
-bench's two edge fits were made to share one function, took 34 minutes
-(2060 s: spec 1242 s, faults 678 s) with identical figures, so the machine's
-speed varied between the runs by about a third. The 30-minute aim is missed by 4 to 17 minutes.
-The commit it ran differs from this release only in documents. A 2-core
+machine, took 52 minutes (3144 s) and ended green: every configuration
+SIGNOFF PASS. Of that, the spec check of `signoff/lna.toml` took 32 minutes
+(1898 s), its faults check 17 minutes (1020 s), and pytest 2 minutes. Two
+earlier clean-clone runs of the same testbenches and model took 47 minutes
+(2808 s: spec 1762 s, faults 839 s) and 34 minutes (2060 s: spec 1242 s,
+faults 678 s). The datasheet's generated tables, rebuilt from the latest
+run, came out unchanged, so the machine's speed varies between runs by about
+a half. The 30-minute aim is missed by 4 to 22 minutes. The
+commit that CI ran differs from this release only in this paragraph. A 2-core
 machine was not measured.
 
 The specification asks for no logic, so the project holds no logic, no logic
