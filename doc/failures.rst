@@ -689,14 +689,15 @@ ss_hot``).
 
 The off_isolation row was documented as holding over the whole supply and
 temperature range, but a run of the off_blocker testbench with fast devices
-at 85 C and the ff_cold passives failed its -30 dB at 1.08 and 1.32 V. On the
-negative half-cycles of the tone the sources fall below vss, the clamped
-gates of M1 and M2 leave those devices on, and dp and dn follow below vss.
-The cascodes, whose gate is held at vss when off, then see a positive
+at 85 C and the ff_cold passives, made outside the project's sign-off and
+crossings runs and not kept, failed its -30 dB at 1.08 and 1.32 V. On the
+negative half-cycles of the tone the sources fall below vss, so M1 and M2,
+their gates clamped at vss, conduct and pull dp and dn below vss. The
+cascodes, whose gate is held at vss when off, then see a positive
 gate-source voltage, which fast, hot devices turn into conduction, so the
 tone feeds through and the supply current rises. The sign-off corners pair
 fast devices with -20 C, and the crossings run the off testbench without a
-tone, so no run of the project saw the case. No requirement of the
-specification names the off state, so the circuit is unchanged. The
-datasheet, the README and the crossings document state the failure, and the
-pending list holds it as off_isolation_fast_hot.
+tone, so neither saw the case. No requirement of the specification names
+the off state, so the circuit is unchanged. The datasheet, the README and
+the crossings document state the failure, and the pending list holds it as
+off_isolation_fast_hot.

@@ -457,10 +457,10 @@ SIGNOFF PASS. Of that, the spec check of `signoff/lna.toml` took 32 minutes
 earlier clean-clone runs of the same testbenches and model took 47 minutes
 (2808 s: spec 1762 s, faults 839 s) and 34 minutes (2060 s: spec 1242 s,
 faults 678 s). The datasheet's generated tables, rebuilt from the latest
-run, came out unchanged, so the machine's speed varies between runs by about
-a half. The 30-minute aim is missed by 4 to 22 minutes. The
-commit that CI ran differs from this release only in this paragraph. A 2-core
-machine was not measured.
+run's folder, came out unchanged, so the spread of about a half between the
+runs is the machine's. The 30-minute aim is missed by 4 to 22 minutes. The
+commit that CI ran differs from this release only in this paragraph. A
+2-core machine was not measured.
 
 The specification asks for no logic, so the project holds no logic, no logic
 testbench and no OpenROAD flow.
