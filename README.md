@@ -459,7 +459,7 @@ earlier clean-clone runs of the same testbenches and model took 47 minutes
 faults 678 s). The datasheet's generated tables, rebuilt from the latest
 run's folder, came out unchanged, so the spread of about a half between the
 runs is the machine's. The 30-minute aim is missed by 4 to 22 minutes. The
-commit that CI ran differs from this release only in this paragraph. A
+commit that CI ran differs from this release only in documents. A
 2-core machine was not measured.
 
 The specification asks for no logic, so the project holds no logic, no logic
